@@ -1,0 +1,47 @@
+# xosc: Pierce crystal oscillator macro on IHP SG13G2
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BLOCKS := xosc_core xosc_mirror xosc_reg xosc_clkext
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist rtl run test pytest signoff clean
+
+all: netlist rtl
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LOGIC
+rtl: build/rtl/xosc_ctrl.vvp
+
+build/rtl/xosc_ctrl.vvp: rtl/xosc_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# MAIN JOB
+run: netlist rtl
+	signoff sim signoff/xosc.toml settle12 --corner tt
+	signoff sim signoff/xosc.toml settle32 --corner tt
+
+# WHOLE CHECK
+test: netlist rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build/netlist build/rtl build/signoff

@@ -1,0 +1,117 @@
+"""Figures of the xosc benches from the waveforms that their decks write into SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+
+MOTIONAL = {
+    12: measure.motional_hz(1 / ((2 * np.pi * 12e6) ** 2 * 10e-15), 10e-15),
+    32: measure.motional_hz(1 / ((2 * np.pi * 32e6) ** 2 * 5e-15), 5e-15),
+}
+
+
+def wave(folder, name="wave.txt"):
+    return measure.load(Path(folder) / name)
+
+
+def column(data, name):
+    if name not in data:
+        raise measure.MeasureError(f"no vector {name} in the waveform (have {', '.join(data)})")
+    return data[name]
+
+
+def last_cycles(time, cycles, frequency):
+    return time >= time[-1] - cycles / frequency
+
+
+# BENCHES
+
+def settle(data, megahertz):
+    time = column(data, "time")
+    gate = column(data, "v(xi)")
+    centres, amplitudes = measure.envelope(time, gate)
+    supply = column(data, "i(vdd)")
+    tail = last_cycles(time, 50, megahertz * 1e6)
+    return {
+        "v1_mv": 1e3 * measure.final_value(centres, amplitudes),
+        "settle_pct": measure.settle_pct(centres, amplitudes),
+        "idd_ua": -1e6 * float(np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0])),
+    }
+
+
+def clock(data, megahertz):
+    time = column(data, "time")
+    output = column(data, "v(clk)")
+    supply = float(np.max(column(data, "v(vdd)")))
+    ready = measure.crossings(time, column(data, "v(ready)"), 0.5 * supply)
+    if len(ready) == 0:
+        raise measure.MeasureError("READY never rose")
+    released = time > ready[0] + 20 / (megahertz * 1e6)
+    found = measure.frequency(time[released], output[released], 0.5 * supply)
+    return {
+        "duty_pct": measure.duty_pct(time[released], output[released], 0.5 * supply),
+        "pull_ppm": measure.pull_ppm(found, MOTIONAL[megahertz]),
+        "ready_us": 1e6 * float(ready[0]),
+    }
+
+
+def start(data, megahertz):
+    time = column(data, "time")
+    gate = column(data, "v(xi)")
+    supply = float(np.max(column(data, "v(vdd)")))
+    range_q = column(data, "v(xdut.range_q)")
+    centres, amplitudes = measure.envelope(time, gate)
+    return {
+        "v1_mv": 1e3 * measure.envelope_minimum(centres, amplitudes),
+        "range_q": float(range_q[-1] > 0.5 * supply),
+    }
+
+
+def wake(data, megahertz):
+    time = column(data, "time")
+    supply = float(np.max(column(data, "v(vdd)")))
+    gate = column(data, "v(xi)")
+    output = column(data, "v(clk)")
+    ready = measure.crossings(time, column(data, "v(ready)"), 0.5 * supply)
+    if len(ready) == 0:
+        raise measure.MeasureError("READY never rose")
+    centres, amplitudes = measure.envelope(time, gate)
+    at_ready = float(np.interp(ready[0], centres, amplitudes))
+    level = float(np.mean(gate[time > ready[0]]))
+    enable = measure.crossings(time, column(data, "v(en)"), 0.5 * supply)
+    if len(enable) == 0:
+        raise measure.MeasureError("EN never rose")
+    asleep = (time > 0.5 * enable[0]) & (time < enable[0])
+    current = column(data, "i(vdd)")
+    sleep = -float(np.trapezoid(current[asleep], time[asleep]) / (time[asleep][-1] - time[asleep][0]))
+    return {
+        "missed_edges": measure.missed_edges(time, output, gate, ready[0], 0.3 * supply, 0.7 * supply, level),
+        "v1_ready_mv": 1e3 * at_ready,
+        "ready_us": 1e6 * float(ready[0]),
+        "i_sleep_na": 1e9 * sleep,
+    }
+
+
+BENCHES = {"settle": settle, "clock": clock, "start": start, "wake": wake}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("megahertz", type=int, choices=sorted(MOTIONAL))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    figures = BENCHES[args.bench](wave(args.folder), args.megahertz)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+wake32: sleep, then EN, fast 32 MHz crystal, whole macro with the logic
+
+.include bench/crystal.spice
+.include bench/integration.spice
+.include bench/xosc_ctrl.spice
+.include spice/xosc.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vaux aux 0 {vdd}
+
+* INPUTS
+* EN rises after 6 us of sleep with a 100 ps edge.
+ven en_in 0 pwl(0 0 6u 0 6.0001u {vdd})
+vrange range_in 0 {vdd}
+xbuf_en en en_in aux 0 sg13g2_buf_1
+xbuf_range range range_in aux 0 sg13g2_buf_1
+
+* MACRO, PACKAGE AND CRYSTAL
+xdut xi xo en range clk ready vdd 0 xosc
+xpackage xi xo pa pb package
+xcrystal pa pb xtal32_fast
+
+* CLOCK LOAD
+xload clk_out clk aux 0 sg13g2_buf_2
+cload clk_out 0 5f
+
+.save v(xi) v(clk) v(ready) v(vdd) v(en) i(vdd)
+.tran {1/32e6/100} 50u 0 {1/32e6/100}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(xi) v(clk) v(ready) v(vdd) v(en) i(vdd)
+.endc
+.end

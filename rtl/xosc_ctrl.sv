@@ -1,0 +1,65 @@
+// Enable sequencing, range latch and clock release of the crystal oscillator.
+`timescale 1ns / 1ps
+
+module xosc_ctrl (
+    input  logic clk_raw,
+    input  logic en,
+    input  logic range_sel,
+    input  logic ampok,
+    output logic en_ana,
+    output logic range_q,
+    output logic clk_en,
+    output logic ready
+);
+
+  logic gate_q;   // gate enable, before the AMPOK gating
+  logic delay_1;  // gate_q one cycle late
+  logic delay_2;  // gate_q two cycles late
+  logic awake;
+  logic [7:0] count;
+  logic counted;
+
+  // ENABLES
+  // The analog blocks stay on while the gate or its two delayed copies are open, so the
+  // last gated pulse ends before the extractor stops. AMPOK gates the flops' outputs as
+  // well as clearing them, so the outputs are known at power-up before any edge arrives.
+  assign en_ana = en | ((gate_q | delay_1 | delay_2) & ampok);
+  assign clk_en = gate_q & ampok;
+  assign ready  = clk_en;
+  assign awake  = en_ana & ampok;
+
+  // RANGE LATCH
+  // Transparent in sleep and until the amplitude is good, so a power-up with EN tied
+  // high still reads the pin.
+  always_latch begin
+    if (!awake) range_q <= range_sel;
+  end
+
+  // READY COUNTER
+  always_ff @(posedge clk_raw or negedge awake) begin
+    if (!awake) begin
+      count   <= '0;
+      counted <= 1'b0;
+    end else if (!counted) begin
+      count   <= count + 8'd1;
+      counted <= &count;
+    end
+  end
+
+  // GATE ENABLE AND HOLD
+  // These change on the falling edge, half a period away from the rising edge on which
+  // the clock gate's latch closes. AMPOK alone clears them: while en_ana is low they are
+  // already zero, and a clear from en_ana would loop through their own outputs.
+  always_ff @(negedge clk_raw or negedge ampok) begin
+    if (!ampok) begin
+      gate_q  <= 1'b0;
+      delay_1 <= 1'b0;
+      delay_2 <= 1'b0;
+    end else begin
+      gate_q  <= counted & en;
+      delay_1 <= gate_q;
+      delay_2 <= delay_1;
+    end
+  end
+
+endmodule
