@@ -28,8 +28,8 @@ build/rtl/xosc_ctrl.vvp: rtl/xosc_ctrl.sv
 
 # MAIN JOB
 run: netlist rtl
-	signoff sim signoff/xosc.toml settle12 --corner tt
-	signoff sim signoff/xosc.toml settle32 --corner tt
+	signoff sim signoff/xosc.toml settle12 --corner tt --samples 0
+	signoff sim signoff/xosc.toml settle32 --corner tt --samples 0
 
 # WHOLE CHECK
 test: netlist rtl pytest signoff

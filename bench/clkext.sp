@@ -1,5 +1,4 @@
 clkext: clock extractor duty, trip point, input conductance and sleep current
-.param vdd=1.2
 
 * SUPPLIES
 vdd vdd 0 {vdd}

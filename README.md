@@ -9,18 +9,20 @@ AC-coupled self-biased inverter extracts the clock, and a small control block re
 through the kit's clock gate once the amplitude is good.
 
 ```
-                 +-----------+  VBP  +-------------+  ICLK  +-------------+
-   XI --+------->| xosc_reg  |------>| xosc_mirror |------->| xosc_clkext |<--- XI
-        |        +-----------+       +-------------+        +------+------+
-        |           |    AMPOK          |  ICORE  | IBR            | clk_raw
-        |           |                   v         v                v
-        |           |              +---------------------+   +-----------+   +-----+
-        +-----------|------------->|      xosc_core      |   | xosc_ctrl |-->| ICG |--> CLK
-   XO <-------------|--------------|  M1, pseudo-R, C1,C2|   +-----------+   +-----+
-                    |              +---------------------+     ^  |  |
-                    +------------------------------------------+  |  +--> READY
-                                       en_ana, range_q  <---------+
-                                                          EN, RANGE --> xosc_ctrl
+            +-------------+  VBP   +---------------+  ICLK  +---------------+
+  XI --+--->|  xosc_reg   |------->|  xosc_mirror  |------->|  xosc_clkext  |<--- XI
+       |    | Vittoz loop |        | M2: I0 to XO  |        | AC-coupled    |
+       |    +-------------+        +-------+-------+        | inverter      |
+       |       |  AMPOK                    | I0             +-------+-------+
+       |       |                           v                        | clk_raw
+       |       |                 +-------------------+        +-----+-----+   +-------+
+       +-------|---------------->|     xosc_core     |        | xosc_ctrl |-->| lgcp  |--> CLK
+  XO <---------|-----------------| M1, pseudo-R, M8, |        | (RTL)     |   | gate  |
+               |                 | C1, C2 banks      |        +-----------+   +-------+
+               |                 +-------------------+          ^   |  |
+               +------------------------------------------------+   |  +--> READY
+                    en_ana, range_q to every block  <---------------+
+                                                        EN, RANGE --> xosc_ctrl
 ```
 
 ## Results
@@ -34,7 +36,7 @@ $PDK_ROOT, xschem and Icarus Verilog. Only a last line of SIGNOFF PASS from `sig
 is signed off; SIGNOFF OPEN means that every failing item is on signoff/pending.
 
 ```
-make run     # netlists, then the macro at tt in both ranges, printing its figures
+make run     # netlists, then the macro at tt in both ranges (no mismatch), printing its figures
 make test    # build from source, pytest, then signoff run on every configuration in signoff/
 ```
 

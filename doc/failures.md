@@ -12,3 +12,162 @@ still missed are numbered under it.
   at 300 points a cycle, above the 20 ppm that the crystal test allows.
 - Fix: the full-Q benches step at most a 500th of a period (bench/integration.spice), which
   rings 13 ppm low. tests/test_crystal.py fails at 300 points and passes at 500.
+
+The notes below come from the first cut of each leaf block, simulated alone at the corner
+named; those block decks were scratch work and are not kept, and where a figure was not
+written down at the time the note says so. Figures from the kept benches name their bench
+and corner.
+
+## Core: the plan's gate-to-drain shift
+
+- Figure: with the drain-over-gate DC shift of the plan, V_D0 sat only about 0.2 V above
+  V_G0, and M1's V_DS - V_DSAT at the drain trough was -85 to -100 mV at the regulated
+  amplitude (core alone).
+- Cause: the shift left M1 at the edge of triode at every drain trough (review finding R1).
+- Fix: the DC path from XO to XI is a long PMOS pseudo-resistor run saturated (M3A, M3B,
+  0.3/10 um), which sources I0/500 into XI, so V_D0 is a PMOS V_SG, near 0.6 V; an NMOS
+  replica M8 of M1 at I0/500 sets V_G0 (Fig. 5.7, T5).
+
+## Core: diode clamp on XI
+
+- Figure: a diode clamp tried on XI in place of the replica (figure not kept).
+- Cause: a clamp does not follow M1's gate DC as the amplitude grows.
+- Fix: the replica M8, which pulls the gate DC down as M1 does at any amplitude.
+
+## Core: replica conducting backwards
+
+- Figure: at 105 C the replica M8 at L = 0.5 um conducted backwards at the XI troughs,
+  which swing to -0.6 V about the gate DC.
+- Cause: the replica's drain is its gate, XI; the trough takes it below its source.
+- Fix: L = 0.3 um, the length of M1, so the replica tracks M1's threshold.
+
+## Core: slow bias settling
+
+- Figure: the gate and drain DC settled more slowly after enable than the fast-crystal
+  benches run (figure not kept).
+- Cause: the bias path's current, I0/500, into the C1 and C2 banks.
+- Fix: none in the core; the settle and start benches run long enough to show it, and the
+  model bench will take the bias time constant.
+
+## Core: range imbalance
+
+- Figure: with one M1 segment and one pseudo-resistor for both ranges, the two ranges met
+  5 R_m with very unequal margins (figure not kept).
+- Cause: I0 and the bias current were the same in both ranges.
+- Fix: the mirror adds a second segment M2B at 32 MHz (52 + 48 units) and the core a
+  second pseudo-resistor M3B, so the current density and V_D0 stay those of 12 MHz.
+
+## Core: replica back-conduction at ff_hot
+
+- Figure: rn32 at ff_hot read the core off its bias with the 0.5 um replica.
+- Cause: as above, the replica's leakage at 105 C.
+- Fix: replica at L = 0.3 um (the note above); rn32 at ff_hot reads 10.66 R_m.
+
+## Core: G2 over its budget
+
+- Figure: the drain-side loss G2 at 32 MHz is 131 uS at tt against the plan's 80 uS
+  (core and mirror, AC at the start-up bias).
+- Cause: the output conductance of M1 at L = 0.3 um and of the 100-unit mirror.
+- Fix: none yet; rn_32m still reads 8.44 R_m or more at every corner (rn32 by signoff sim),
+  and G2 goes into the model bench.
+
+## Regulator: M6 gate below VSS
+
+- Figure: the sensing gate swung below VSS at the troughs of a 400 mV gate amplitude
+  (figure not kept).
+- Cause: the attenuator's DC sat too low for the swing that it passes.
+- Fix: a 0.3 V PTAT level shift from N7 to VG and a source lift of about 0.16 V under the
+  sensing pair.
+
+## Regulator: wide PSP fingers
+
+- Figure: M6 as one wide finger missed the weak-inversion curve (figure not kept).
+- Cause: the PSP model's width dependence of a single wide finger.
+- Fix: M6 is 24/1.5 um in six fingers; M8 is sixteen times that in two halves of 96.
+
+## Regulator: DIBL
+
+- Figure: at a short length the sensing pair's current followed V_DS over the cycle
+  (figure not kept).
+- Cause: drain-induced barrier lowering.
+- Fix: L = 1.5 um for M6 and M8, with cascodes holding their drains.
+
+## Regulator: slow VBP loop
+
+- Figure: VBP settled slowly after enable (figure not kept).
+- Cause: the mirror bank of 170 units loads VBP.
+- Fix: an internal diode keeps VBP out of the positive loop, and compensation sits on N7.
+
+## Regulator: V_DS6 collapse
+
+- Figure: V_DS6 near 50 mV at tt and nothing at ff_hot without cascodes (review finding R2).
+- Cause: R4 ties M6's drain DC to its gate DC.
+- Fix: diode cascode M6C whose level shift sets V_DS6; reg bench at tt reads 10.47 U_T.
+
+## Regulator: start-up detector fooled
+
+- Figure: the start-up detector saw its own kick and released with I0 still low (figure
+  not kept).
+- Cause: it sensed a current that the kick itself makes.
+- Fix: the detector senses the current in M8B, not the kick.
+
+## Regulator: regulation curve against (5.48)
+
+- Limit: I0(V1) within 5 percent of (5.48) (own row reg_curve).
+- Attempt 1: cascoded pair and attenuator near 0.4 against the design ratio: 17 to 18
+  percent at tt.
+- Attempt 2: the ratio taken from the AC small-signal ratio as drawn: 7.8 percent at one
+  corner, 18 percent at another (figures not kept by corner).
+- Attempt 3: reg bench at tt with the drawn ratio and n from the operating point: 17.4
+  percent (signoff sim reg --corner tt).
+- Cause: the loop moves the source lift with I0, so I0(V1) is not the open-loop (5.48).
+- Stays in signoff/pending with its best figure.
+
+## Regulator: sleep current
+
+- Figure: 24.7 nA at ss_hot in sleep, within the 100 nA at tt, and 3.2 nA at tt (reg
+  bench).
+- Cause: leakage of the 384 um sensing halves when hot.
+- Fix: none needed for the row.
+
+## Extractor: unequal gate areas
+
+- Figure: the duty moved with the corner when the input pair had unequal gate areas
+  (figure not kept).
+- Cause: the two edges of A saw different channel charge.
+- Fix: the PMOS has the gate area of MN1 (0.6 um2) and W/L puts the trip at VDD/2: -22 to
+  +26 mV over the corners (clkext bench).
+
+## Extractor: pseudo-resistor rectification
+
+- Figure: a long NMOS with its gate at VDD as the coupling resistor moved the mean of G
+  by 16 to 48 mV.
+- Cause: the pseudo-resistor conducts unequally on the two halves of the sine.
+- Fix: a 254 kohm poly resistor, which is linear, to the replica's trip voltage VR.
+
+## Extractor: weak buffer
+
+- Figure: a minimum output stage gave slow clk_raw edges into the clock gate and the
+  logic's flops, about 20 fF (figure not kept).
+- Fix: inv_2 strength.
+
+## Extractor: the plan's self-bias
+
+- Figure: the input inverter biased through its own feedback (figure not kept).
+- Cause: its trip point and the bias point moved apart with the swing.
+- Fix: AC coupling (0.25 pF) to a replica inverter with its input tied to its output,
+  which holds VR at the trip point.
+
+## Extractor: A held high in sleep
+
+- Figure: held high, A leaked 2.5 nA at tt through MN1 and the off MN2.
+- Fix: A is held low in sleep; the clkext sleep current is 1.4 nA at tt and 68 nA at
+  ff_hot.
+
+## Control logic: range latch with EN tied high
+
+- Figure: powered up with EN high, range_q kept its power-up state, since the latch was
+  transparent only while en_ana was low.
+- Cause: en_ana is high from the start when EN is tied high.
+- Fix: range_q is transparent while en_ana or AMPOK is low; RANGE must be stable while EN
+  is high. Own rows start_range_12m and start_range_32m.
