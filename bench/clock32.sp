@@ -18,7 +18,9 @@ xbuf_range range range_in aux 0 sg13g2_buf_1
 * MACRO, PACKAGE AND CRYSTAL
 xdut xi xo en range clk ready vdd 0 xosc
 xpackage xi xo pa pb package
-xcrystal pa pb xtal32 ikick=260u
+* 420 uA is the motional current at the regulated amplitude at tt (sat32), so the
+* full-Q crystal, which grows slowly, runs at its steady amplitude from the start.
+xcrystal pa pb xtal32 ikick=420u
 
 * CLOCK LOAD
 xload clk_out clk aux 0 sg13g2_buf_2

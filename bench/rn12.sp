@@ -33,7 +33,8 @@ iac pb pa dc 0 ac 1
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
 + v(xreg.su)={vdd} v(xreg.sur)={vdd} v(xi)=0.3 v(xo)=0.7
 btemp tc 0 v=temper
-.options reltol=1e-4
+* The default reltol (1e-3): at 1e-4 the 12 MHz operating point at ss_cold does not converge.
+* The AC analysis is linear about that point, so the coarser point moves rn_ratio little.
 
 .control
 op

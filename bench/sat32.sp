@@ -2,12 +2,11 @@ sat32: core, mirror and regulator at the regulated amplitude, saturation margins
 
 .include bench/crystal.spice
 
-* The crystal's motional branch is a 32 MHz sine current between the package pins; C0
-* stays. The current is set so that the gate swings 400 mV peak, the top of the
-* specification's amplitude window and so the largest swing that the amplitude rows
-* allow. The regulator is the real one, so I0 is its own answer to that swing. At the
-* regulated point the core's negative resistance equals R_m (40 ohm), small beside the
-* load reactance (about 1 kohm), so a forced current sets XI and XO as the crystal would.
+* The crystal's motional branch is an 32 MHz sine current between the package pins; C0
+* stays. The deck searches for the current at which the circuit gives back exactly the
+* power that R_m (40 ohm) would take, Re(V/I) = -R_m: that is the regulated amplitude of
+* the oscillator (Fig. 5.14), found with the real regulator setting I0 from the gate
+* swing. The margins are read over the last cycle of that run.
 
 * SUPPLY AND CONTROLS (32 MHz range: RQ high)
 vdd vdd 0 {vdd}
@@ -31,7 +30,7 @@ cclk clk_raw 0 10f
 * imag holds the current's peak in volts per ampere; it rises over the first microsecond.
 xpackage xi xo pa pb package
 c0 pa pb 2p
-vimag imag 0 dc 360u
+vimag imag 0 dc 420e-6
 bim pb pa i = v(imag)*min(time/1u, 1)*sin(2*3.141592653589793*32e6*time)
 
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
@@ -40,29 +39,61 @@ bim pb pa i = v(imag)*min(time/1u, 1)*sin(2*3.141592653589793*32e6*time)
 .options reltol=1e-4
 
 .control
-save v(xi) v(xo) @n.xcore.xm1.nsg13_lv_nmos[vds] @n.xcore.xm1.nsg13_lv_nmos[vdss]
+save v(xi) v(xo) v(pa) v(pb) @n.xcore.xm1.nsg13_lv_nmos[vds] @n.xcore.xm1.nsg13_lv_nmos[vdss]
 + @n.xmirror.xm2a.nsg13_lv_pmos[vds] @n.xmirror.xm2a.nsg13_lv_pmos[vdss]
 + @n.xmirror.xm2b.nsg13_lv_pmos[vds] @n.xmirror.xm2b.nsg13_lv_pmos[vdss]
 + @n.xmirror.xm2a.nsg13_lv_pmos[ids] @n.xmirror.xm2b.nsg13_lv_pmos[ids]
-let target = 0.4
-let tend = 10e-6
-let tlast = tend-2/32e6
-let pass = 0
-* Two runs: the first finds how the gate swing follows the current, the second sits at 400 mV.
-while pass < 2
-  tran 0.3125n 10u 0 0.3125n
+let rm = 40
+let f0 = 32e6
+let tend = 8e-6
+* The last three cycles carry the power balance and the amplitude.
+let tlast = tend-3/f0
+let x = ln(420e-6)
+let xold = 0
+let eold = 0
+let k = 0
+let done = 0
+* Secant search on ln(current) for Re(V/I) + R_m = 0, to within a tenth of R_m.
+while k < 6
+  let im = exp(x)
+  alter vimag dc = $&im
+  tran 0.3125n 8e-6 0 0.3125n
+  let pw = (v(pa)-v(pb))*sin(2*3.141592653589793*f0*time)
+  meas tran pavg avg pw from=$&tlast to=$&tend
   meas tran vhi max v(xi) from=$&tlast to=$&tend
   meas tran vlo min v(xi) from=$&tlast to=$&tend
-  let v1 = (vhi-vlo)/2
-  let v1_mv = v1*1000
-  echo "pass $&pass: v1_mv $&v1_mv"
-  if pass < 1
-    let im = 360e-6*target/v1
-    alter vimag dc = $&im
+  let rz = 2*pavg/im
+  let e = rz+rm
+  let v1_mv = (vhi-vlo)/2*1000
+  let im_ua = im*1e6
+  echo "search $&k: im_ua $&im_ua v1_mv $&v1_mv re_z_ohm $&rz"
+  if abs(e) < 0.1*rm
+    let done = 1
+    break
   end
-  let pass = pass+1
+  if k < 1
+    let step = 0.3
+    if e > 0
+      let step = -0.3
+    end
+  else
+    let step = -e*(x-xold)/(e-eold)
+    if step > 0.5
+      let step = 0.5
+    end
+    if step < -0.5
+      let step = -0.5
+    end
+  end
+  let xold = x
+  let eold = e
+  let x = x+step
+  let k = k+1
 end
-let tcyc = tend-1/32e6
+if done < 1
+  echo "Error: no current within 6 runs gives Re(V/I) = -R_m"
+end
+let tcyc = tend-1/f0
 let m1 = @n.xcore.xm1.nsg13_lv_nmos[vds]-@n.xcore.xm1.nsg13_lv_nmos[vdss]
 let m2a = abs(@n.xmirror.xm2a.nsg13_lv_pmos[vds])-abs(@n.xmirror.xm2a.nsg13_lv_pmos[vdss])
 let m2b = abs(@n.xmirror.xm2b.nsg13_lv_pmos[vds])-abs(@n.xmirror.xm2b.nsg13_lv_pmos[vdss])
@@ -73,11 +104,18 @@ meas tran m2bmin min m2b from=$&tcyc to=$&tend
 meas tran i0avg avg i0 from=$&tcyc to=$&tend
 meas tran xohi max v(xo) from=$&tcyc to=$&tend
 meas tran xolo min v(xo) from=$&tcyc to=$&tend
+meas tran xoavg avg v(xo) from=$&tcyc to=$&tend
+meas tran xiavg avg v(xi) from=$&tcyc to=$&tend
 let v2_mv = (xohi-xolo)/2*1000
+let vd0_mv = xoavg*1000
+let vg0_mv = xiavg*1000
 let i0_ua = abs(i0avg)*1e6
 let m1_margin_mv = m1min*1000
 let m2_margin_mv = min(m2amin, m2bmin)*1000
+echo "v1_mv = $&v1_mv"
 echo "v2_mv = $&v2_mv"
+echo "vg0_mv = $&vg0_mv"
+echo "vd0_mv = $&vd0_mv"
 echo "i0_ua = $&i0_ua"
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "m2_margin_mv = $&m2_margin_mv"

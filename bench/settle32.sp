@@ -18,6 +18,8 @@ xbuf_range range range_in aux 0 sg13g2_buf_1
 * MACRO, PACKAGE AND CRYSTAL
 xdut xi xo en range clk ready vdd 0 xosc
 xpackage xi xo pa pb package
+* 260 uA starts the gate at about 60 percent of its regulated amplitude (420 uA at tt,
+* sat32), so the run is the amplitude loop's answer to a step.
 xcrystal pa pb xtal32_fast ikick=260u
 
 * CLOCK LOAD

@@ -1,5 +1,9 @@
 // Enable sequencing, range latch and clock release of the crystal oscillator.
-`timescale 1ns / 1ps
+// The logic has no delays. In d_cosim the Icarus shim counts time in units of the
+// precision, and reports an error when ngspice rejects a step that Icarus has already
+// passed by more than one unit; with a 1 ns precision a rejected step of a few ps stays
+// inside one unit.
+`timescale 1ns / 1ns
 
 module xosc_ctrl (
     input  logic clk_raw,

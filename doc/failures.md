@@ -171,3 +171,11 @@ and corner.
 - Cause: en_ana is high from the start when EN is tied high.
 - Fix: range_q is transparent while en_ana or AMPOK is low; RANGE must be stable while EN
   is high. Own rows start_range_12m and start_range_32m.
+
+## Bench: d_cosim time reversal
+
+- Figure: one of six mismatch runs of settle32 at tt stopped with "time reversal
+  (1.0094478e-05->1.009447652e-05) in Icarus Shim VPI" (signoff sim settle32 --corner tt).
+- Cause: ngspice rejected a step that Icarus had already passed by 1.5 ps, more than one
+  time unit of Icarus at a 1 ps precision.
+- Fix: the control logic, which has no delays, runs at `timescale 1ns / 1ns.
