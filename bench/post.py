@@ -88,7 +88,17 @@ def wake(data, megahertz):
     enable = measure.crossings(time, column(data, "v(en)"), 0.5 * supply)
     if len(enable) == 0:
         raise measure.MeasureError("EN never rose")
-    asleep = (time > 0.5 * enable[0]) & (time < enable[0])
+    # Sleep current: from a quarter of the way into the sleep to its end, or to a change of
+    # RANGE in sleep if one comes first, since the bottom plates then recharge.
+    end = enable[0]
+    if "v(range)" in data:
+        changed = measure.crossings(time, data["v(range)"], 0.5 * supply)
+        changed = changed[changed < end]
+        if len(changed):
+            end = changed[0]
+    asleep = (time > 0.25 * end) & (time < end)
+    if np.count_nonzero(asleep) < 2:
+        raise measure.MeasureError("no sleep before EN rises")
     current = column(data, "i(vdd)")
     sleep = -float(np.trapezoid(current[asleep], time[asleep]) / (time[asleep][-1] - time[asleep][0]))
     return {
