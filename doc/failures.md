@@ -12,6 +12,12 @@ still missed are numbered under it.
   at 300 points a cycle, above the 20 ppm that the crystal test allows.
 - Fix: the full-Q benches step at most a 500th of a period (bench/integration.spice), which
   rings 13 ppm low. tests/test_crystal.py fails at 300 points and passes at 500.
+- The whole macro with the full-Q 32 MHz crystal (clock32 at tt, ngspice run on copies of
+  the deck that signoff sim wrote, with cycle_points changed) reads pull_ppm 350.6 at 150
+  points a cycle, 454.7 at 300 and 481.1 at 600, and 477.2 at the benches' 500 (signoff sim
+  clock32 --corner tt). Adding back (omega h)^2/12 (146, 37, 9 and 13 ppm) puts all four
+  near 490 ppm, so at 500 points the clock rows read about 13 ppm low. Duty moved by less
+  than 0.01 percent.
 
 The notes below come from the first cut of each leaf block, simulated alone at the corner
 named; those block decks were scratch work and are not kept, and where a figure was not
@@ -179,3 +185,14 @@ and corner.
 - Cause: ngspice rejected a step that Icarus had already passed by 1.5 ps, more than one
   time unit of Icarus at a 1 ps precision.
 - Fix: the control logic, which has no delays, runs at `timescale 1ns / 1ns.
+
+## Bench: sleep current read while the bottom plates recharged
+
+- Figure: wake32 at tt read 867 nA of sleep current against 100 nA (own row sleep_current).
+- Cause: the logic's outputs start low at the operating point, so range_q rose just after
+  time zero with RANGE high, and the bottom plates of C1B and C2B were still charging
+  through their 0.15/10 um pull-ups (about 70 us for 3 pF) while the current was read.
+  The macro was not in a settled sleep.
+- Fix: RANGE stays low for the first 4 us of the wake bench and the sleep current is read
+  before it rises; the range then changes in sleep. 14.3 nA at tt (signoff sim wake32
+  --corner tt).
