@@ -196,3 +196,15 @@ and corner.
 - Fix: RANGE stays low for the first 4 us of the wake bench and the sleep current is read
   before it rises; the range then changes in sleep. 14.3 nA at tt (signoff sim wake32
   --corner tt).
+
+## Bench: convergence of the whole macro
+
+- Figure: in the first full sign-off run, settle12 at ss_cold, mismatch sample 3, found no
+  operating point (gmin and source stepping failed, the regulator's nodes went to NaN), and
+  settle12 at ff_cold stopped at 18.85 us with "timestep too small".
+- Cause: the sleep state leaves nodes of the regulator held only by off devices, and
+  Newton's steps there reached NaN in the device models. More iterations (itl4 = 50,
+  itl1 = 500, 20 gmin and source steps) did not help.
+- Fix: rshunt = 1e12 in bench/integration.spice, 1 pS from each node to ground. Both runs
+  then finished: 202.4 mV and 234.5 mV (ngspice on copies of the decks that the run
+  wrote).
