@@ -15,7 +15,7 @@ def junction(w, ng):
 P = dict(
     w1=72, l1=0.3, ng1=24,           # M1
     w8=0.36, l8=0.3,                 # replica diode
-    w3=0.3, l3=10.0, bulk3='VDD',    # pseudo-resistor, one segment per range
+    w3=0.3, l3=20.0, bulk3='VDD',    # pseudo-resistor, one segment per range
     c1a=2.265e-12, c1b=3.072e-12, c2a=7.24e-12, c2b=6.09e-12,
     wsw1=40, ngsw1=8, wsw2=80, ngsw2=16,
 )

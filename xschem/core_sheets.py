@@ -80,7 +80,7 @@ def core_sheet(p=P):
     s.mos('nmos', 'M1', 0, -400, p['w1'], p['l1'], p['ng1'], 'XO', 'XI', 'VSS', 'VSS',
           'gm 1.9 mS at 110 uA in ss_hot (IC near 0.5), 6 R_m at 32 MHz needs 1.6 mS by (4.2). L = 0.3u for its threshold, see M8')
     s.mos('pmos', 'M3A', 600, -400, p['w3'], p['l3'], 1, 'XI', 'VSS', 'XO', p['bulk3'],
-          'long PMOS pseudo-resistor run saturated: sources I0/500 into XI, V_D0 = V_SG near 0.6 V (section 5.1.6)')
+          'long PMOS pseudo-resistor run saturated: carries the replica current into XI, V_D0 = V_SG, 0.40 to 0.52 V at the regulated amplitude (sat12). L = 20u, not 10u, lifts V_D0 by about 25 mV so M1 keeps 100 mV at 12 MHz when hot')
     s.mos('pmos', 'M3B', 1200, -400, p['w3'], p['l3'], 1, 'XI', 'RQB', 'XO', p['bulk3'],
           'second segment, on at 32 MHz, keeps the current density and V_D0 of the 12 MHz range')
     s.mos('nmos', 'M8', 1800, -400, p['w8'], p['l8'], 1, 'XI', 'XI', 'VSS', 'VSS',

@@ -41,7 +41,7 @@ def devices():
     mos("MLSN", "n", "VG", "VNB", "VSS", "VSS", 1, 16)
     res("R4", "VG", "G6", par("r4", 100e3))
     cap("CB", "N7", "G6", par("cb", 0.8e-12))
-    cap("C4", "XI", "G6", par("c4", 0.55e-12))
+    cap("C4", "XI", "G6", par("c4", 0.53e-12))
     cap("C7", "G6", "VSS", par("c7", 0.25e-12))
     res("R5", "VG", "G8", par("r5", 100e3))
     cap("C5", "G8", "VSS", par("c5", 0.5e-12))
@@ -66,7 +66,7 @@ def devices():
     mos("MSK", "n", "S0", "VK", "VSS", "VSS", 12, 4, 3)
     # START-UP, MAIN
     mos("MS2", "p", "SU", "VBP", "VDD", "VDD", 2, 2)
-    mos("MSD", "n", "SU", "VNB", "VSS", "VSS", 0.5, 16)
+    mos("MSD", "n", "SU", "VNB", "VSS", "VSS", 0.15, 20)
     mos("MSIP", "p", "SUB", "SU", "VDD", "VDD", 0.5, 0.5)
     mos("MSIN", "n", "SUB", "SU", "VSS", "VSS", 0.5, 0.5)
     mos("MS1", "n", "VBI", "SUB", "VSS", "VSS", 0.15, par("lkick", 4.0))

@@ -208,3 +208,36 @@ and corner.
 - Fix: rshunt = 1e12 in bench/integration.spice, 1 pS from each node to ground. Both runs
   then finished: 202.4 mV and 234.5 mV (ngspice on copies of the decks that the run
   wrote).
+
+## Core: M1 margin at 12 MHz when hot
+
+- Limit: M1's V_DS - V_DSAT at least 100 mV over the cycle (own row sat_m1_12m).
+- Figure: 85.7 mV at ss_hot and 92.6 mV at ff_hot (first full sign-off run); the 32 MHz
+  range kept 116 mV or more.
+- Cause: hot, the regulated amplitude is largest (322 to 383 mV) and the gate DC falls to
+  34 and -136 mV, so the gate peak meets the drain trough with V_D0 only 408 and 455 mV.
+- Fix: the pseudo-resistor M3A, M3B at L = 20 um instead of 10 um, which raises V_SG and
+  so V_D0 at the same current: 107.4 mV at ss_hot and 129.6 mV at ff_hot (signoff sim
+  sat12, five corners).
+
+## Regulator: amplitude centring
+
+- Limit: start_32m, gate amplitude at least 200 mV after a supply ramp at 1.08 V, -40 C.
+- Figure: 199.6 mV at ss_cold (first full sign-off run); the envelope's minimum over the
+  last half of the run fell on the loop's undershoot, about 6 mV below the settled 206 mV.
+- Cause: the window of 200 to 400 mV held 203 to 383 mV over the corners, 1.5 percent from
+  its lower edge and 4.5 percent from its upper one.
+- Fix: attenuator top C4 from 0.55 to 0.53 pF, which raises V1 by about 2 percent:
+  203.6 mV (signoff sim start32 --corner ss_cold).
+
+## Regulator: start-up detector against a high amplitude
+
+- Figure: clock12 and clock32 at ff_cold never raised READY (first full sign-off run).
+  AMPOK fell every 2.3 us and rose again.
+- Cause: the full-Q crystal starts at the amplitude regulated at tt, 278 mV, above the
+  230 mV regulated at ff_cold, and decays only with 2 L_m / R_m (250 us). Meanwhile the
+  loop cut the branch current below the start-up detector's pull-down (about 0.1 uA, a
+  sixth of the replica current), so the detector took the loop for dead, kicked VBI and
+  held AMPOK low, which cleared the ready count.
+- Fix: the detector's pull-down MSD from 0.5/16 to 0.15/20 um, a 25th of the replica
+  current, still far above the leakage of the zero-current state.
