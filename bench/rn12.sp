@@ -33,8 +33,11 @@ iac pb pa dc 0 ac 1
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
 + v(xreg.su)={vdd} v(xreg.sur)={vdd} v(xi)=0.3 v(xo)=0.7
 btemp tc 0 v=temper
-* The default reltol (1e-3): at 1e-4 the 12 MHz operating point at ss_cold does not converge.
-* The AC analysis is linear about that point, so the coarser point moves rn_ratio little.
+* The default reltol (1e-3) and 1 pS from every node to ground (rshunt, the size of gmin):
+* without them the operating point at ss_cold ends in NaN in the regulator. The AC analysis
+* is linear about that point; rn_ratio read the same to four digits at 1e-3 and 1e-4
+* where both converged.
+.options rshunt=1e12
 
 .control
 op

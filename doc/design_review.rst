@@ -116,8 +116,12 @@ that is listed in signoff/pending.
    * - R16
      - The whole macro costs about 0.8 ms of CPU per time point, not 0.5 ms.
      - Minor
-     - Budget 190 CPU minutes; keep short benches for faults.
-     - CPU per bench from the sign-off logs, in the README
+     - Budget 190 CPU minutes; keep short benches for faults. The first full runs took
+       about 490 CPU minutes, three quarters of it in the 46 settle runs with mismatch, at
+       about 2.6 ms of CPU per time point (278 thousand points in 12 minutes for settle32).
+       ngspice holds trtol at 1 beside the d_cosim logic, which may account for part of
+       it; the budget is listed as open.
+     - CPU per bench from the sign-off run's files, in the README
    * - R17
      - The regulated I0 at 12 MHz is 19 to 25 uA once losses are counted, not 15 uA.
      - Minor

@@ -241,3 +241,7 @@ and corner.
   held AMPOK low, which cleared the ready count.
 - Fix: the detector's pull-down MSD from 0.5/16 to 0.15/20 um, a 25th of the replica
   current, still far above the leakage of the zero-current state.
+- Later, after the changes to M3, C4 and MSD, rn12 and rn32 at ss_cold found no operating
+  point either (.ci/run on a clean clone). The rn decks now take the same 1 pS shunts:
+  10.64 and 9.29 R_m at ss_cold (ngspice on copies of those decks), and five corners met
+  by signoff sim rn12 and rn32.
