@@ -67,14 +67,14 @@ and corner.
 
 - Figure: rn32 at ff_hot read the core off its bias with the 0.5 um replica.
 - Cause: as above, the replica's leakage at 105 C.
-- Fix: replica at L = 0.3 um (the note above); rn32 at ff_hot reads 10.66 R_m.
+- Fix: replica at L = 0.3 um (the note above); rn32 at ff_hot reads 10.87 R_m (.ci/run on a clean clone of commit 9f1f8d0, 2026-12-24).
 
 ## Core: G2 over its budget
 
 - Figure: the drain-side loss G2 at 32 MHz is 131 uS at tt against the plan's 80 uS
   (core and mirror, AC at the start-up bias).
 - Cause: the output conductance of M1 at L = 0.3 um and of the 100-unit mirror.
-- Fix: none yet; rn_32m still reads 8.44 R_m or more at every corner (rn32 by signoff sim),
+- Fix: none yet; rn_32m still reads 8.35 R_m or more at every corner (.ci/run on a clean clone of commit 9f1f8d0, 2026-12-24),
   and G2 goes into the model bench.
 
 ## Regulator: M6 gate below VSS
@@ -108,7 +108,8 @@ and corner.
 
 - Figure: V_DS6 near 50 mV at tt and nothing at ff_hot without cascodes (review finding R2).
 - Cause: R4 ties M6's drain DC to its gate DC.
-- Fix: diode cascode M6C whose level shift sets V_DS6; reg bench at tt reads 10.47 U_T.
+- Fix: diode cascode M6C whose level shift sets V_DS6; reg bench reads 8.2 U_T at ss_cold
+  and 10.1 at tt (.ci/run on a clean clone of commit 9f1f8d0, 2026-12-24).
 
 ## Regulator: start-up detector fooled
 
@@ -126,6 +127,8 @@ and corner.
   corner, 18 percent at another (figures not kept by corner).
 - Attempt 3: reg bench at tt with the drawn ratio and n from the operating point: 17.4
   percent (signoff sim reg --corner tt).
+- After the attenuator change (C4 0.53 pF): 7.3 percent at ss_cold, 16.5 at tt, 17.7 at
+  ff_cold, 18.2 at ff_hot and ss_hot (.ci/run on a clean clone of commit 9f1f8d0, 2026-12-24).
 - Cause: the loop moves the source lift with I0, so I0(V1) is not the open-loop (5.48).
 - Stays in signoff/pending with its best figure.
 
@@ -208,6 +211,10 @@ and corner.
 - Fix: rshunt = 1e12 in bench/integration.spice, 1 pS from each node to ground. Both runs
   then finished: 202.4 mV and 234.5 mV (ngspice on copies of the decks that the run
   wrote).
+- Later, after the changes to M3, C4 and MSD, rn12 and rn32 at ss_cold found no operating
+  point either (.ci/run on a clean clone). The rn decks now take the same 1 pS shunts:
+  10.64 and 9.29 R_m at ss_cold (ngspice on copies of those decks), and five corners met
+  by signoff sim rn12 and rn32.
 
 ## Core: M1 margin at 12 MHz when hot
 
@@ -241,7 +248,3 @@ and corner.
   held AMPOK low, which cleared the ready count.
 - Fix: the detector's pull-down MSD from 0.5/16 to 0.15/20 um, a 25th of the replica
   current, still far above the leakage of the zero-current state.
-- Later, after the changes to M3, C4 and MSD, rn12 and rn32 at ss_cold found no operating
-  point either (.ci/run on a clean clone). The rn decks now take the same 1 pS shunts:
-  10.64 and 9.29 R_m at ss_cold (ngspice on copies of those decks), and five corners met
-  by signoff sim rn12 and rn32.
