@@ -1,13 +1,14 @@
 # xosc: Pierce crystal oscillator macro on IHP SG13G2
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := xosc_core xosc_mirror xosc_reg xosc_clkext
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl run test pytest signoff clean
+.PHONY: all netlist layout pex rules rtl run test pytest signoff clean
 
 all: netlist rtl
 
@@ -18,6 +19,29 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+# KLayout scripts with the kit's PCells; the GDS stays in build/.
+DRAWN := xosc_core xosc_reg
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
+
+# EXTRACTED NETLISTS
+# signoff extracts each drawn cell; its fingers and MIM units are then merged into the
+# schematic's devices, which cuts the devices of a transient run from about 600 to 60.
+pex: $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# LU.b and the wide-metal spacings, checked by our own script as well as by the kit's deck
+rules: build/gds/xosc_core.gds build/gds/xosc_reg.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/rules.py $^
 
 # LOGIC
 rtl: build/rtl/xosc_ctrl.vvp
@@ -44,4 +68,4 @@ signoff: netlist rtl
 	done; exit $$status
 
 clean:
-	rm -rf build/netlist build/rtl build/signoff
+	rm -rf build/netlist build/rtl build/gds build/signoff

@@ -1,38 +1,60 @@
-clock32: whole macro with the logic, full-Q 32 MHz crystal started at its steady amplitude
+clock32: analog part of the macro and the clock gate, full-Q 32 MHz crystal started at the corner's regulated amplitude
 
 .include bench/crystal.spice
 .include bench/integration.spice
-.include bench/xosc_ctrl.spice
 .include spice/xosc.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* INPUTS
-ven en_in 0 {vdd}
-vrange range_in 0 {vdd}
-xbuf_en en en_in aux 0 sg13g2_buf_1
-xbuf_range range range_in aux 0 sg13g2_buf_1
-
-* MACRO, PACKAGE AND CRYSTAL
-xdut xi xo en range clk ready vdd 0 xosc
+* MACRO AND PACKAGE
+* EN_ANA and RANGE_Q are tied to the rails: the logic only holds them there in this run,
+* and the operating point is then the awake one. The clock gate is open, as after READY.
+xdut xi xo vdd vdd clk_raw ampok vdd 0 xosc_analog
+xgate clk clk_raw vdd vdd 0 sg13g2_lgcp_1
+xw_clk clk 0 cparasitic c=10f
 xpackage xi xo pa pb package
-* 420 uA is the motional current at the regulated amplitude at tt (sat32), so the
-* full-Q crystal, which grows slowly, runs at its steady amplitude from the start.
-xcrystal pa pb xtal32 ikick=420u
+
+* CRYSTALS
+* Each crystal hangs from the package pin through a resistor that alter sets to 1 mohm
+* (in) or 1 Tohm (out). The first run finds the regulated motional current with the
+* fast crystal; the second starts the full-Q crystal at that current, because its own
+* envelope would take milliseconds to get there.
+rfast pa fa 1m
+xfast fa pb kfast xtal32_fast_set
+vkfast kfast 0 dc 260u
+rfull pa fu 1e12
+xfull fu pb kfull xtal32_set
+vkfull kfull 0 dc 0
 
 * CLOCK LOAD
 xload clk_out clk aux 0 sg13g2_buf_2
 cload clk_out 0 5f
 
-.save v(clk) v(ready) v(vdd)
-.tran {1/32e6/cycle_points} 16u 0 {1/32e6/cycle_points}
-
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata wave.txt v(clk) v(ready) v(vdd)
+let period = 1/32e6
+
+* REGULATED AMPLITUDE, FAST CRYSTAL
+save v(xi) i(l.xfast.lm)
+let step = period/50
+tran $&step 20u 0 $&step
+let from = 20u - 10*period
+meas tran ihi max i(l.xfast.lm) from=$&from to=20u
+meas tran ilo min i(l.xfast.lm) from=$&from to=20u
+let imotional = (ihi - ilo)/2
+wrdata wave_fast.txt v(xi)
+
+* CLOCK, FULL-Q CRYSTAL
+alter rfast = 1e12
+alter rfull = 1m
+alter vkfast dc = 0
+alter vkfull dc = $&imotional
+save v(xi) v(clk) v(vdd)
+let step = period/cycle_points
+tran $&step 6u 0 $&step
+wrdata wave.txt v(xi) v(clk) v(vdd)
 .endc
 .end

@@ -51,3 +51,39 @@ cpkga pa 0 1.0p
 cpkgb pb 0 1.0p
 cpins pa pb 0.2p
 .ends package
+
+* CRYSTALS WITH A SET KICK
+* As above, but the motional current at time zero is v(k) in amperes, so that a control
+* loop can set it with alter between runs.
+
+.subckt xtal12_set a b k
+lm a m1 '1/((2*3.141592653589793*12e6)**2*10f)'
+cm m1 m2 10f
+rm m2 b 80
+c0 a b 2p
+bk m1 a i = v(k)*max(0, 1 - time/10p)
+.ends xtal12_set
+
+.subckt xtal12_fast_set a b k
+lm a m1 '1/((2*3.141592653589793*12e6)**2*10f)/20'
+cm m1 m2 200f
+rm m2 b 80
+c0 a b 2p
+bk m1 a i = v(k)*max(0, 1 - time/10p)
+.ends xtal12_fast_set
+
+.subckt xtal32_set a b k
+lm a m1 '1/((2*3.141592653589793*32e6)**2*5f)'
+cm m1 m2 5f
+rm m2 b 40
+c0 a b 2p
+bk m1 a i = v(k)*max(0, 1 - time/10p)
+.ends xtal32_set
+
+.subckt xtal32_fast_set a b k
+lm a m1 '1/((2*3.141592653589793*32e6)**2*5f)/20'
+cm m1 m2 100f
+rm m2 b 40
+c0 a b 2p
+bk m1 a i = v(k)*max(0, 1 - time/10p)
+.ends xtal32_fast_set

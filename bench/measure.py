@@ -93,11 +93,30 @@ def count_edges(t, v, low, high):
 
 # ENVELOPE AND SETTLING
 
+def _vertex(t, v, index):
+    """Value at the vertex of the parabola through the sample at index and its neighbours."""
+    if index == 0 or index == len(v) - 1:
+        return float(v[index])
+    before, after = t[index - 1] - t[index], t[index + 1] - t[index]
+    rise_before = (v[index - 1] - v[index]) / before
+    rise_after = (v[index + 1] - v[index]) / after
+    curvature = (rise_before - rise_after) / (before - after)
+    slope = rise_before - curvature * before
+    if curvature == 0:
+        return float(v[index])
+    vertex = -slope / (2 * curvature)
+    if not before <= vertex <= after:
+        return float(v[index])
+    return float(v[index] - slope * slope / (4 * curvature))
+
+
 def envelope(t, v):
     """Peak amplitude of each cycle, half of max minus min between rising mean crossings.
 
     The mean is taken over the last half of the record, where the DC level has settled.
-    Returns the cycle centre times and the amplitudes.
+    Each extreme is refined by a parabola through its sample and the two beside it, so a
+    coarse time step does not read the amplitude low. Returns the cycle centre times and
+    the amplitudes.
     """
     t, v = _checked(t, v)
     level = float(np.mean(v[t >= t[0] + 0.5 * (t[-1] - t[0])]))
@@ -106,12 +125,13 @@ def envelope(t, v):
         raise MeasureError("fewer than two whole cycles")
     centres, amplitudes = [], []
     for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (t >= start) & (t <= stop)
-        if np.count_nonzero(inside) < 4:
+        inside = np.nonzero((t >= start) & (t <= stop))[0]
+        if len(inside) < 4:
             raise MeasureError("a cycle holds fewer than four samples")
-        segment = v[inside]
+        high = _vertex(t, v, inside[np.argmax(v[inside])])
+        low = _vertex(t, v, inside[np.argmin(v[inside])])
         centres.append(0.5 * (start + stop))
-        amplitudes.append(0.5 * (segment.max() - segment.min()))
+        amplitudes.append(0.5 * (high - low))
     return np.array(centres), np.array(amplitudes)
 
 
@@ -180,6 +200,24 @@ def pull_ppm(measured_hz, motional_hz):
     if motional_hz <= 0:
         raise MeasureError("motional frequency must be positive")
     return float(1e6 * (measured_hz / motional_hz - 1.0))
+
+
+def trapezoidal_ppm(t, frequency_hz):
+    """How far the trapezoidal rule lowers an LC's frequency over the steps of t, in ppm.
+
+    Each step of length h lags the phase by (omega h)^3 / 12, so over the record the
+    frequency reads low by omega^2 sum(h^3) / (12 sum(h)).
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or len(t) < 2:
+        raise MeasureError("too few time points")
+    steps = np.diff(t)
+    if np.any(steps <= 0) or not np.all(np.isfinite(steps)):
+        raise MeasureError("time does not advance")
+    if not frequency_hz > 0:
+        raise MeasureError("frequency must be positive")
+    omega = 2.0 * math.pi * frequency_hz
+    return float(1e6 * omega**2 * np.sum(steps**3) / (12.0 * np.sum(steps)))
 
 
 def motional_hz(inductance, capacitance):

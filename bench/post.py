@@ -46,19 +46,26 @@ def settle(data, megahertz):
     }
 
 
-def clock(data, megahertz):
+def clock(data, megahertz, fast):
+    """Duty and frequency over the last half of the full-Q run, and its amplitude against
+    the regulated amplitude that the fast crystal reached first."""
     time = column(data, "time")
     output = column(data, "v(clk)")
+    gate = column(data, "v(xi)")
     supply = float(np.max(column(data, "v(vdd)")))
-    ready = measure.crossings(time, column(data, "v(ready)"), 0.5 * supply)
-    if len(ready) == 0:
-        raise measure.MeasureError("READY never rose")
-    released = time > ready[0] + 20 / (megahertz * 1e6)
-    found = measure.frequency(time[released], output[released], 0.5 * supply)
+    window = time >= 0.5 * time[-1]
+    found = measure.frequency(time[window], output[window], 0.5 * supply)
+    lag = measure.trapezoidal_ppm(time[window], found)
+    centres, amplitudes = measure.envelope(time[window], gate[window])
+    fast_centres, fast_amplitudes = measure.envelope(column(fast, "time"), column(fast, "v(xi)"))
+    regulated = measure.final_value(fast_centres, fast_amplitudes)
     return {
-        "duty_pct": measure.duty_pct(time[released], output[released], 0.5 * supply),
-        "pull_ppm": measure.pull_ppm(found, MOTIONAL[megahertz]),
-        "ready_us": 1e6 * float(ready[0]),
+        "duty_pct": measure.duty_pct(time[window], output[window], 0.5 * supply),
+        "pull_ppm": measure.pull_ppm(found, MOTIONAL[megahertz]) + lag,
+        "trap_ppm": lag,
+        "v1_mv": 1e3 * float(np.mean(amplitudes)),
+        "v1_reg_mv": 1e3 * regulated,
+        "v1_dev_pct": 100.0 * float(np.max(np.abs(amplitudes - regulated))) / regulated,
     }
 
 
@@ -110,6 +117,7 @@ def wake(data, megahertz):
 
 
 BENCHES = {"settle": settle, "clock": clock, "start": start, "wake": wake}
+MORE_WAVES = {"clock": ["wave_fast.txt"]}
 
 
 def main(argv=None):
@@ -118,7 +126,8 @@ def main(argv=None):
     parser.add_argument("megahertz", type=int, choices=sorted(MOTIONAL))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    figures = BENCHES[args.bench](wave(args.folder), args.megahertz)
+    more = [wave(args.folder, name) for name in MORE_WAVES.get(args.bench, [])]
+    figures = BENCHES[args.bench](wave(args.folder), args.megahertz, *more)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

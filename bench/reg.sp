@@ -26,6 +26,14 @@ campok ampok 0 5f
 xbank bankd vbp vdd vdd sg13_lv_pmos w=340u l=2u ng=170 m=1 as=115.6p ad=115.6p ps=1020.7u pd=1020.7u
 vbank bankd 0 0
 
+* M6 COPY
+* The extracted regulator is flat and renumbered, so the slope factor of M6 is read from a
+* copy of its own size whose gate, drain and source follow the nets of M6.
+eg6 g6_copy 0 x1.g6 0 1
+ed6 d6_copy 0 x1.d6 0 1
+es6 s6_copy 0 x1.s0 0 1
+xcopy_m6 d6_copy g6_copy s6_copy 0 sg13_lv_nmos w=24u l=1.5u ng=6 m=1 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+
 * TEMPERATURE PROBE
 btemp tc 0 v = temper
 rtemp tc 0 1meg
@@ -37,13 +45,13 @@ rtemp tc 0 1meg
 
 .control
 save i(vbank) i(vdd) v(xi) v(amp) v(ampok) v(x1.d6) v(x1.s0) v(tc) v(vdd) v(x1.g6)
-+ @n.x1.xm6.nsg13_lv_nmos[gm] @n.x1.xm6.nsg13_lv_nmos[ids]
++ @n.xcopy_m6.nsg13_lv_nmos[gm] @n.xcopy_m6.nsg13_lv_nmos[ids]
 
 * OPERATING POINT AT ZERO AMPLITUDE
 op
 let ut = 1.380649e-23*(v(tc)+273.15)/1.602176634e-19
 let i6start = i(vbank)/170
-let n6 = @n.x1.xm6.nsg13_lv_nmos[ids]/(ut*@n.x1.xm6.nsg13_lv_nmos[gm])
+let n6 = @n.xcopy_m6.nsg13_lv_nmos[ids]/(ut*@n.xcopy_m6.nsg13_lv_nmos[gm])
 let vdd0 = v(vdd)
 set keep_ut = "$&ut"
 set keep_i6 = "$&i6start"
@@ -58,6 +66,10 @@ let att = vm(x1.g6)/vm(xi)
 set keep_att = "$&att"
 echo "att = $&att"
 
+* Ground the copy of M6 for the transient, where it only costs time steps.
+alter eg6 gain=0
+alter ed6 gain=0
+alter es6 gain=0
 tran 0.4n 135u 0 0.4n
 let iu = i(vbank)/170
 let vds6 = v(x1.d6)-v(x1.s0)
@@ -74,6 +86,8 @@ let vdsmin = 10
 while k < nstep
   let t2 = 6e-6*(k+1)
   let t1 = t2-0.5e-6
+  * Clear the last step's readings, so a missed measure stops the run.
+  unlet ik vhi vlo dmin
   meas tran ik avg iu from=$&t1 to=$&t2
   meas tran vhi max v(xi) from=$&t1 to=$&t2
   meas tran vlo min v(xi) from=$&t1 to=$&t2

@@ -12,8 +12,10 @@ xbuf_range rq range_in vdd 0 sg13g2_buf_1
 xinv_range rqb rq vdd 0 sg13g2_inv_1
 
 * BLOCKS
+* I0 is read through vi0, between the mirror's output and the core's drain.
 xreg xi en enb vbp ampok vdd 0 xosc_reg
-xmirror vbp xo iclk rq rqb vdd 0 xosc_mirror
+xmirror vbp xo_mirror iclk rq rqb vdd 0 xosc_mirror
+vi0 xo_mirror xo 0
 xcore xi xo rq rqb en enb vdd 0 xosc_core
 xclkext xi iclk en enb clk_raw vdd 0 xosc_clkext
 xgate clk clk_raw 0 vdd 0 sg13g2_lgcp_1
@@ -28,6 +30,16 @@ xpackage xi xo pa pb package
 c0 pa pb 2p
 iac pb pa dc 0 ac 1
 
+* R6 COPY
+* The extracted regulator is flat and renumbered, so R6 is measured on a copy of its series
+* units at the same corner and temperature. A test keeps the copy equal to the schematic.
+.param r6_w=0.5e-6 r6_l=15.345e-6 r6_b=0
+xcopy_r6_1 r6_top r6_1 0 rppd w={r6_w} l={r6_l} b={r6_b} m=1
+xcopy_r6_2 r6_1 r6_2 0 rppd w={r6_w} l={r6_l} b={r6_b} m=1
+xcopy_r6_3 r6_2 r6_3 0 rppd w={r6_w} l={r6_l} b={r6_b} m=1
+xcopy_r6_4 r6_3 0 0 rppd w={r6_w} l={r6_l} b={r6_b} m=1
+vr6 r6_top 0 dc 0.1
+
 * The zero-current state of the regulator is a DC solution too.
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
@@ -40,27 +52,26 @@ btemp tc 0 v=temper
 .options rshunt=1e12
 
 .control
+* Run the transient fallback of the operating point for 200 us. Its default of 10 us
+* stops while XI is still settling, and at ss, -40 C with bcs passives that state had
+* I0 at 60 percent of its DC value.
+optran 1 1 1 100n 200u 0
 op
 let ut = 1.380649e-23*(v(tc)+273.15)/1.602176634e-19
-let i0 = @n.xmirror.xm2a.nsg13_lv_pmos[ids] + @n.xmirror.xm2b.nsg13_lv_pmos[ids]
-let r6 = @n.xreg.xr6.nr1[r0]
+let i0 = i(vi0)
+let r6 = -0.1/i(vr6)
 * R6 carries both halves of M8, so the branch current is U_T ln(16) / (2 R6).
-let i0_min = 0.8*52*ut*ln(16)/(2*r6)
+let i0start = 52*ut*ln(16)/(2*r6)
 let i0_ua = i0*1e6
-let i0_min_ua = i0_min*1e6
+let i0start_ua = i0start*1e6
+let i0_start_ratio = i0/i0start
 echo "i0_ua = $&i0_ua"
-echo "i0_min_ua = $&i0_min_ua"
-set started = 1
-if i0 lt i0_min
-  set started = 0
-end
+echo "i0start_ua = $&i0start_ua"
+echo "i0_start_ratio = $&i0_start_ratio"
+
 ac lin 1 12e6 12e6
 let rn = -real(v(pa) - v(pb))
 let rn_ratio = rn/80
-if $started eq 0
-  echo "Error: the regulator sits below its start-up current"
-else
-  echo "rn_ratio = $&rn_ratio"
-end
+echo "rn_ratio = $&rn_ratio"
 .endc
 .end

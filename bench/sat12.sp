@@ -2,7 +2,7 @@ sat12: core, mirror and regulator at the regulated amplitude, saturation margins
 
 .include bench/crystal.spice
 
-* The crystal's motional branch is an 12 MHz sine current between the package pins; C0
+* The crystal's motional branch is a 12 MHz sine current between the package pins; C0
 * stays. The deck searches for the current at which the circuit gives back exactly the
 * power that R_m (80 ohm) would take, Re(V/I) = -R_m: that is the regulated amplitude of
 * the oscillator (Fig. 5.14), found with the real regulator setting I0 from the gate
@@ -16,8 +16,10 @@ vrq rq 0 0
 vrqb rqb 0 {vdd}
 
 * BLOCKS
+* I0 is read through vi0, between the mirror's output and the core's drain.
 xreg xi en enb vbp ampok vdd 0 xosc_reg
-xmirror vbp xo iclk rq rqb vdd 0 xosc_mirror
+xmirror vbp xo_mirror iclk rq rqb vdd 0 xosc_mirror
+vi0 xo_mirror xo 0
 xcore xi xo rq rqb en enb vdd 0 xosc_core
 xclkext xi iclk en enb clk_raw vdd 0 xosc_clkext
 xw_vbp vbp 0 cparasitic c=30f
@@ -33,16 +35,29 @@ c0 pa pb 2p
 vimag imag 0 dc 230e-6
 bim pb pa i = v(imag)*min(time/1u, 1)*sin(2*3.141592653589793*12e6*time)
 
+* M1 AND M2 COPIES
+* The extracted core and mirror are flat and renumbered, so the saturation margins are read
+* from copies of M1 and M2 of their own size, whose terminals follow the nets of the real ones.
+eg1 g1_copy 0 xi 0 1
+ed1 d1_copy 0 xo 0 1
+xcopy_m1 d1_copy g1_copy 0 0 sg13_lv_nmos w=72u l=0.3u ng=24 m=1 as=14.58p ad=13.68p ps=87.72u pd=81.12u
+es2 s2_copy 0 vdd 0 1
+ed2 d2_copy 0 xo_mirror 0 1
+eg2a g2a_copy 0 vbp 0 1
+xcopy_m2a d2_copy g2a_copy s2_copy s2_copy sg13_lv_pmos w=104u l=2u ng=52 m=1 as=20.36p ad=19.76p ps=128.4u pd=123.8u
+
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
 + v(xreg.su)={vdd} v(xreg.sur)={vdd} v(xi)=0.3 v(xo)=0.7
 .options reltol=1e-4
 
 .control
-save v(xi) v(xo) v(pa) v(pb) @n.xcore.xm1.nsg13_lv_nmos[vds] @n.xcore.xm1.nsg13_lv_nmos[vdss]
-+ @n.xmirror.xm2a.nsg13_lv_pmos[vds] @n.xmirror.xm2a.nsg13_lv_pmos[vdss]
-+ @n.xmirror.xm2b.nsg13_lv_pmos[vds] @n.xmirror.xm2b.nsg13_lv_pmos[vdss]
-+ @n.xmirror.xm2a.nsg13_lv_pmos[ids] @n.xmirror.xm2b.nsg13_lv_pmos[ids]
+* Run the transient fallback of each operating point for 200 us. Its default of 10 us
+* stops while the core's bias is still settling, and the search starts from that state.
+optran 1 1 1 100n 200u 0
+save v(xi) v(xo) v(pa) v(pb) i(vi0)
++ @n.xcopy_m1.nsg13_lv_nmos[vds] @n.xcopy_m1.nsg13_lv_nmos[vdss]
++ @n.xcopy_m2a.nsg13_lv_pmos[vds] @n.xcopy_m2a.nsg13_lv_pmos[vdss]
 let rm = 80
 let f0 = 12e6
 let tend = 12e-6
@@ -52,13 +67,14 @@ let x = ln(230e-6)
 let xold = 0
 let eold = 0
 let k = 0
-let done = 0
 * Secant search on ln(current) for Re(V/I) + R_m = 0, to within a tenth of R_m.
 while k < 6
   let im = exp(x)
   alter vimag dc = $&im
   tran 0.8333n 12e-6 0 0.8333n
   let pw = (v(pa)-v(pb))*sin(2*3.141592653589793*f0*time)
+  * Clear the last run's readings, so a missed measure stops the run.
+  unlet pavg vhi vlo
   meas tran pavg avg pw from=$&tlast to=$&tend
   meas tran vhi max v(xi) from=$&tlast to=$&tend
   meas tran vlo min v(xi) from=$&tlast to=$&tend
@@ -68,7 +84,6 @@ while k < 6
   let im_ua = im*1e6
   echo "search $&k: im_ua $&im_ua v1_mv $&v1_mv re_z_ohm $&rz"
   if abs(e) < 0.1*rm
-    let done = 1
     break
   end
   if k < 1
@@ -90,18 +105,14 @@ while k < 6
   let x = x+step
   let k = k+1
 end
-if done < 1
-  echo "Error: no current within 6 runs gives Re(V/I) = -R_m"
-end
+let search_err = abs(e)/rm
+
 let tcyc = tend-1/f0
-let m1 = @n.xcore.xm1.nsg13_lv_nmos[vds]-@n.xcore.xm1.nsg13_lv_nmos[vdss]
-let m2a = abs(@n.xmirror.xm2a.nsg13_lv_pmos[vds])-abs(@n.xmirror.xm2a.nsg13_lv_pmos[vdss])
-let m2b = abs(@n.xmirror.xm2b.nsg13_lv_pmos[vds])-abs(@n.xmirror.xm2b.nsg13_lv_pmos[vdss])
-let i0 = @n.xmirror.xm2a.nsg13_lv_pmos[ids]+@n.xmirror.xm2b.nsg13_lv_pmos[ids]
+let m1 = @n.xcopy_m1.nsg13_lv_nmos[vds]-@n.xcopy_m1.nsg13_lv_nmos[vdss]
+let m2a = abs(@n.xcopy_m2a.nsg13_lv_pmos[vds])-abs(@n.xcopy_m2a.nsg13_lv_pmos[vdss])
 meas tran m1min min m1 from=$&tcyc to=$&tend
 meas tran m2amin min m2a from=$&tcyc to=$&tend
-meas tran m2bmin min m2b from=$&tcyc to=$&tend
-meas tran i0avg avg i0 from=$&tcyc to=$&tend
+meas tran i0avg avg i(vi0) from=$&tcyc to=$&tend
 meas tran xohi max v(xo) from=$&tcyc to=$&tend
 meas tran xolo min v(xo) from=$&tcyc to=$&tend
 meas tran xoavg avg v(xo) from=$&tcyc to=$&tend
@@ -109,7 +120,7 @@ meas tran xiavg avg v(xi) from=$&tcyc to=$&tend
 let v2_mv = (xohi-xolo)/2*1000
 let vd0_mv = xoavg*1000
 let vg0_mv = xiavg*1000
-let i0_ua = abs(i0avg)*1e6
+let i0_ua = i0avg*1e6
 let m1_margin_mv = m1min*1000
 * M2B is off in this range (its gate at VDD), so only M2A carries I0.
 let m2_margin_mv = m2amin*1000
@@ -118,6 +129,7 @@ echo "v2_mv = $&v2_mv"
 echo "vg0_mv = $&vg0_mv"
 echo "vd0_mv = $&vd0_mv"
 echo "i0_ua = $&i0_ua"
+echo "search_err = $&search_err"
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "m2_margin_mv = $&m2_margin_mv"
 .endc

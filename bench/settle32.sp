@@ -1,22 +1,19 @@
-settle32: whole macro, fast 32 MHz crystal started near the final amplitude
+settle32: analog part of the macro, fast 32 MHz crystal started near the final amplitude
 
 .include bench/crystal.spice
 .include bench/integration.spice
-.include bench/xosc_ctrl.spice
 .include spice/xosc.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* INPUTS
-ven en_in 0 {vdd}
-vrange range_in 0 {vdd}
-xbuf_en en en_in aux 0 sg13g2_buf_1
-xbuf_range range range_in aux 0 sg13g2_buf_1
-
 * MACRO, PACKAGE AND CRYSTAL
-xdut xi xo en range clk ready vdd 0 xosc
+* EN_ANA and RANGE_Q are tied to the rails: the logic only holds them there in this run,
+* and the operating point is then the awake one. The clock gate is open, as after READY.
+xdut xi xo vdd vdd clk_raw ampok vdd 0 xosc_analog
+xgate clk clk_raw vdd vdd 0 sg13g2_lgcp_1
+xw_clk clk 0 cparasitic c=10f
 xpackage xi xo pa pb package
 * 260 uA starts the gate at about 60 percent of its regulated amplitude (420 uA at tt,
 * sat32), so the run is the amplitude loop's answer to a step.
@@ -27,12 +24,13 @@ xload clk_out clk aux 0 sg13g2_buf_2
 cload clk_out 0 5f
 
 .save v(xi) i(vdd)
-.tran {1/32e6/100} 60u 0 {1/32e6/100}
+.tran {1/32e6/100} 36u 0 {1/32e6/100}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata wave.txt v(xi) i(vdd)
 .endc
 .end

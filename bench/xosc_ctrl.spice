@@ -1,10 +1,10 @@
-.subckt xosc_ctrl CLKRAW EN RANGE AMPOK EN_ANA RANGE_Q CLK_EN READY
+.subckt xosc_ctrl CLKRAW EN RANGE AMPOK STARTED EN_ANA RANGE_Q CLK_EN READY
 
 * BRIDGES AND LOGIC
 * XSPICE would put 1 ns of delay on each of these, so every delay is given.
 * An unknown output shows as VDD/2.
-aadc [CLKRAW EN RANGE AMPOK] [d_clk d_en d_range d_ampok] ctrl_adc
-alogic [d_clk d_en d_range d_ampok] [d_en_ana d_range_q d_clk_en d_ready] ctrl_logic
+aadc [CLKRAW EN RANGE AMPOK STARTED] [d_clk d_en d_range d_ampok d_started] ctrl_adc
+alogic [d_clk d_en d_range d_ampok d_started] [d_en_ana d_range_q d_clk_en d_ready] ctrl_logic
 adac [d_en_ana d_range_q d_clk_en d_ready] [EN_ANA RANGE_Q CLK_EN READY] ctrl_dac
 
 .model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)

@@ -10,6 +10,7 @@ module xosc_ctrl (
     input  logic en,
     input  logic range_sel,
     input  logic ampok,
+    input  logic started,  // regulator's replica runs; low from power-up until it does
     output logic en_ana,
     output logic range_q,
     output logic clk_en,
@@ -20,6 +21,8 @@ module xosc_ctrl (
   logic delay_1;  // gate_q one cycle late
   logic delay_2;  // gate_q two cycles late
   logic awake;
+  logic hold_enable;
+  logic range_hold;
   logic [7:0] count;
   logic counted;
 
@@ -31,12 +34,19 @@ module xosc_ctrl (
   assign clk_en = gate_q & ampok;
   assign ready  = clk_en;
   assign awake  = en_ana & ampok;
+  assign hold_enable = en_ana & started;
 
   // RANGE LATCH
-  // Transparent in sleep and until the amplitude is good, so a power-up with EN tied
-  // high still reads the pin.
+  // Open in sleep and until the first AMPOK after enable, then held until en_ana falls,
+  // so a dip of AMPOK while running cannot hand the range back to the pin. With EN tied
+  // high there is no sleep at power-up; STARTED is low then and clears the hold.
+  always_ff @(posedge ampok or negedge hold_enable) begin
+    if (!hold_enable) range_hold <= 1'b0;
+    else              range_hold <= 1'b1;
+  end
+
   always_latch begin
-    if (!awake) range_q <= range_sel;
+    if (!range_hold) range_q <= range_sel;
   end
 
   // READY COUNTER

@@ -184,3 +184,47 @@ def test_load_refuses_garbled_files(tmp_path, text):
 def test_load_of_a_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.load(tmp_path / "none.txt")
+
+
+# COARSE STEPS
+
+def test_envelope_of_a_coarsely_sampled_sine():
+    t = np.arange(0, 50 / 32e6, 1 / 32e6 / 25) + 0.37e-9
+    v = 0.3 + 0.28 * np.sin(2 * math.pi * 32e6 * t + 0.4)
+    _, amplitude = measure.envelope(t, v)
+    assert np.max(np.abs(amplitude / 0.28 - 1)) < 5e-4
+
+
+def test_envelope_refinement_follows_the_sign_of_each_extreme():
+    t = np.arange(0, 30 / 12e6, 1 / 12e6 / 20) + 0.11e-9
+    v = 0.28 * np.sin(2 * math.pi * 12e6 * t) + 0.05 * np.sin(4 * math.pi * 12e6 * t)
+    _, amplitude = measure.envelope(t, v)
+    fine = np.arange(0, 1 / 12e6, 1 / 12e6 / 100000)
+    wave = 0.28 * np.sin(2 * math.pi * 12e6 * fine) + 0.05 * np.sin(4 * math.pi * 12e6 * fine)
+    expected = 0.5 * (wave.max() - wave.min())
+    assert np.max(np.abs(amplitude / expected - 1)) < 2e-3
+
+
+# TRAPEZOIDAL RULE
+
+def test_trapezoidal_lag_of_uniform_steps():
+    t = np.arange(0, 100 / 32e6, 1 / 32e6 / 150)
+    expected = 1e6 * (2 * math.pi / 150) ** 2 / 12
+    assert measure.trapezoidal_ppm(t, 32e6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_trapezoidal_lag_weights_long_steps():
+    fine = np.arange(0, 50 / 32e6, 1 / 32e6 / 600)
+    coarse = fine[-1] + np.arange(1, 50 * 150 + 1) / 32e6 / 150
+    mixed = measure.trapezoidal_ppm(np.concatenate([fine, coarse]), 32e6)
+    assert measure.trapezoidal_ppm(fine, 32e6) < mixed < measure.trapezoidal_ppm(coarse, 32e6)
+    assert mixed == pytest.approx(0.5 * (146.2 + 9.14), rel=2e-2)
+
+
+def test_trapezoidal_lag_needs_advancing_time():
+    with pytest.raises(MeasureError):
+        measure.trapezoidal_ppm(np.array([0.0, 1e-9, 1e-9, 2e-9]), 32e6)
+    with pytest.raises(MeasureError):
+        measure.trapezoidal_ppm(np.array([0.0]), 32e6)
+    with pytest.raises(MeasureError):
+        measure.trapezoidal_ppm(np.array([0.0, 1e-9]), 0.0)
