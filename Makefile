@@ -36,7 +36,7 @@ pex: $(DRAWN:%=build/pex/%.spice)
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract signoff/$*.toml $*
+	signoff extract -D pex= signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # LU.b and the wide-metal spacings, checked by our own script as well as by the kit's deck
@@ -51,21 +51,21 @@ build/rtl/xosc_ctrl.vvp: rtl/xosc_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # MAIN JOB
-run: netlist rtl
+run: netlist layout pex rtl
 	signoff sim signoff/xosc.toml settle12 --corner tt --samples 0
 	signoff sim signoff/xosc.toml settle32 --corner tt --samples 0
 
 # WHOLE CHECK
-test: netlist rtl pytest signoff
+test: netlist layout pex rtl pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist layout pex rtl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 clean:
-	rm -rf build/netlist build/rtl build/gds build/signoff
+	rm -rf build/netlist build/rtl build/gds build/extracted build/pex build/signoff

@@ -11,7 +11,7 @@ vaux aux 0 {vdd}
 * MACRO AND PACKAGE
 * EN_ANA and RANGE_Q are tied to the rails: the logic only holds them there in this run,
 * and the operating point is then the awake one. The clock gate is open, as after READY.
-xdut xi xo vdd 0 clk_raw ampok vdd 0 xosc_analog
+xdut xi xo vdd 0 clk_raw ampok sur vdd 0 xosc_analog
 xgate clk clk_raw vdd vdd 0 sg13g2_lgcp_1
 xw_clk clk 0 cparasitic c=10f
 xpackage xi xo pa pb package

@@ -18,7 +18,7 @@ rsig sigac xi 200
 cxi xi 0 4p
 
 * DEVICE UNDER TEST
-x1 xi en enb vbp ampok vdd 0 xosc_reg
+x1 xi en enb vbp ampok sur vdd 0 xosc_reg
 campok ampok 0 5f
 
 * MIRROR LOAD
@@ -40,7 +40,7 @@ rtemp tc 0 1meg
 
 .nodeset v(vbp)={vdd-0.5} v(x1.vbi)={vdd-0.5} v(x1.vbr)={vdd-0.55} v(x1.n7)=0.6 v(x1.vg)=0.35
 + v(x1.g6)=0.35 v(x1.g8)=0.35 v(x1.n7r)=0.35 v(x1.s0)=0.2 v(x1.vnb)=0.3 v(x1.d6)=0.4
-+ v(x1.su)={vdd} v(x1.sur)={vdd}
++ v(x1.su)={vdd} v(sur)={vdd}
 .options reltol=1e-4 method=gear
 
 .control

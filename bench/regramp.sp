@@ -17,7 +17,7 @@ vrqb rqb 0 0
 
 * BLOCKS
 * I0 is read through vi0, between the mirror's output and the core's drain.
-xreg xi vdd enb vbp ampok vdd 0 xosc_reg
+xreg xi vdd enb vbp ampok sur vdd 0 xosc_reg
 xmirror vbp xo_mirror iclk vdd rqb vdd 0 xosc_mirror
 vi0 xo_mirror xo 0
 xcore xi xo vdd rqb vdd enb vdd 0 xosc_core

@@ -13,7 +13,7 @@ xinv_range rqb rq vdd 0 sg13g2_inv_1
 
 * BLOCKS
 * I0 is read through vi0, between the mirror's output and the core's drain.
-xreg xi en enb vbp ampok vdd 0 xosc_reg
+xreg xi en enb vbp ampok sur vdd 0 xosc_reg
 xmirror vbp xo_mirror iclk rq rqb vdd 0 xosc_mirror
 vi0 xo_mirror xo 0
 xcore xi xo rq rqb en enb vdd 0 xosc_core
@@ -43,7 +43,7 @@ vr6 r6_top 0 dc 0.1
 * The zero-current state of the regulator is a DC solution too.
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
-+ v(xreg.su)={vdd} v(xreg.sur)={vdd} v(xi)=0.3 v(xo)=0.7
++ v(xreg.su)={vdd} v(sur)={vdd} v(xi)=0.3 v(xo)=0.7
 btemp tc 0 v=temper
 * The default reltol (1e-3) and 1 pS from every node to ground (rshunt, the size of gmin):
 * without them the operating point at ss_cold ends in NaN in the regulator. The AC analysis

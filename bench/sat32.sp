@@ -17,7 +17,7 @@ vrqb rqb 0 0
 
 * BLOCKS
 * I0 is read through vi0, between the mirror's output and the core's drain.
-xreg xi en enb vbp ampok vdd 0 xosc_reg
+xreg xi en enb vbp ampok sur vdd 0 xosc_reg
 xmirror vbp xo_mirror iclk rq rqb vdd 0 xosc_mirror
 vi0 xo_mirror xo 0
 xcore xi xo rq rqb en enb vdd 0 xosc_core
@@ -50,7 +50,7 @@ xcopy_m2b d2_copy g2b_copy s2_copy s2_copy sg13_lv_pmos w=96u l=2u ng=48 m=1 as=
 
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
-+ v(xreg.su)={vdd} v(xreg.sur)={vdd} v(xi)=0.3 v(xo)=0.7
++ v(xreg.su)={vdd} v(sur)={vdd} v(xi)=0.3 v(xo)=0.7
 .options reltol=1e-4
 
 .control

@@ -1,10 +1,10 @@
 .subckt xosc XI XO EN RANGE CLK READY VDD VSS
 
 * ANALOG PART
-xanalog XI XO en_ana range_q clk_raw AMPOK VDD VSS xosc_analog
+xanalog XI XO en_ana range_q clk_raw AMPOK started VDD VSS xosc_analog
 
 * CONTROL
-xctrl clk_raw EN RANGE AMPOK en_ana range_q clk_en READY xosc_ctrl
+xctrl clk_raw EN RANGE AMPOK started en_ana range_q clk_en READY xosc_ctrl
 xgate CLK clk_raw clk_en VDD VSS sg13g2_lgcp_1
 
 * WIRE LOADS
@@ -16,10 +16,10 @@ xw_clk CLK VSS cparasitic c=10f
 * The analog blocks with their enable inverters and the routing between them. The
 * amplitude benches drive EN_ANA and RANGE_Q from tie cells, since the logic only
 * holds them there.
-.subckt xosc_analog XI XO EN_ANA RANGE_Q CLK_RAW AMPOK VDD VSS
+.subckt xosc_analog XI XO EN_ANA RANGE_Q CLK_RAW AMPOK STARTED VDD VSS
 
 * ANALOG BLOCKS
-xreg XI EN_ANA en_ana_b VBP AMPOK VDD VSS xosc_reg
+xreg XI EN_ANA en_ana_b VBP AMPOK STARTED VDD VSS xosc_reg
 xmirror VBP XO ICLK RANGE_Q range_q_b VDD VSS xosc_mirror
 xcore XI XO RANGE_Q range_q_b EN_ANA en_ana_b VDD VSS xosc_core
 xclkext XI ICLK EN_ANA en_ana_b CLK_RAW VDD VSS xosc_clkext

@@ -11,6 +11,7 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=VBP}
 C {opin.sym} -400 160 0 0 {name=p5 lab=AMPOK}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
+C {opin.sym} -400 280 0 0 {name=p8 lab=SUR}
 T {MAIN CELL} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M6 w=24u l=1.5u ng=6 m=1 as=5.76p ad=4.56p ps=34.88u pd=26.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=D6}

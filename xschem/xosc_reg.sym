@@ -26,11 +26,14 @@ T {VBP} 95 -106 0 1 0.2 0.2 {}
 L 7 100 -40 140 -40 {}
 B 5 137.5 -42.5 142.5 -37.5 {name=AMPOK dir=out sim_pinnumber=5}
 T {AMPOK} 95 -46 0 1 0.2 0.2 {}
+L 7 100 20 140 20 {}
+B 5 137.5 17.5 142.5 22.5 {name=SUR dir=out sim_pinnumber=6}
+T {SUR} 95 14 0 1 0.2 0.2 {}
 L 7 0 -170 0 -210 {}
-B 5 -2.5 -212.5 2.5 -207.5 {name=VDD dir=inout sim_pinnumber=6}
+B 5 -2.5 -212.5 2.5 -207.5 {name=VDD dir=inout sim_pinnumber=7}
 T {VDD} 5 -165 0 0 0.2 0.2 {}
 L 7 0 170 0 210 {}
-B 5 -2.5 207.5 2.5 212.5 {name=VSS dir=inout sim_pinnumber=7}
+B 5 -2.5 207.5 2.5 212.5 {name=VSS dir=inout sim_pinnumber=8}
 T {VSS} 5 145 0 0 0.2 0.2 {}
 T {@symname} -60 -20 0 0 0.3 0.3 {}
 T {@name} -60 10 0 0 0.2 0.2 {}
