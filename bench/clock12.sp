@@ -40,10 +40,10 @@ let period = 1/12e6
 * REGULATED AMPLITUDE, FAST CRYSTAL
 save v(xi) i(l.xfast.lm)
 let step = period/50
-tran $&step 40u 0 $&step
-let from = 40u - 10*period
-meas tran ihi max i(l.xfast.lm) from=$&from to=40u
-meas tran ilo min i(l.xfast.lm) from=$&from to=40u
+tran $&step 16u 0 $&step
+let from = 16u - 10*period
+meas tran ihi max i(l.xfast.lm) from=$&from to=16u
+meas tran ilo min i(l.xfast.lm) from=$&from to=16u
 let imotional = (ihi - ilo)/2
 wrdata wave_fast.txt v(xi)
 

@@ -40,7 +40,7 @@ C {lab_pin.sym} 1820 -430 0 1 {name=l13 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 1780 -400 0 0 {name=l14 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 1820 -370 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {replica of M1 (Fig. 5.7, T5) at I0/500, pulls the gate DC down as M1 does at any amplitude. With L = 0.5u it conducted backwards at the XI troughs (-0.6 V, 105 C)} 1890 -430 0 0 0.2 0.2 {}
+T {replica of M1 (Fig. 5.7, T5) at I0/200 (W 0.36u against 72u), pulls the gate DC down as M1 does at any amplitude. With L = 0.5u it conducted backwards at the XI troughs (-0.6 V, 105 C)} 1890 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C1A model=cap_cmim w=15.9e-6 l=15.9e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 1 {name=l17 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 0 -70 0 1 {name=l18 sig_type=std_logic lab=VSS}

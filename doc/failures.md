@@ -31,8 +31,8 @@ and corner.
   amplitude (core alone).
 - Cause: the shift left M1 at the edge of triode at every drain trough (review finding R1).
 - Fix: the DC path from XO to XI is a long PMOS pseudo-resistor run saturated (M3A, M3B,
-  0.3/10 um), which sources I0/500 into XI, so V_D0 is a PMOS V_SG, near 0.6 V; an NMOS
-  replica M8 of M1 at I0/500 sets V_G0 (Fig. 5.7, T5).
+  0.3/10 um), which sources I0/200 into XI, so V_D0 is a PMOS V_SG, near 0.6 V; an NMOS
+  replica M8 of M1 at I0/200 sets V_G0 (Fig. 5.7, T5).
 
 ## Core: diode clamp on XI
 
@@ -51,7 +51,7 @@ and corner.
 
 - Figure: the gate and drain DC settled more slowly after enable than the fast-crystal
   benches run (figure not kept).
-- Cause: the bias path's current, I0/500, into the C1 and C2 banks.
+- Cause: the bias path's current, I0/200, into the C1 and C2 banks.
 - Fix: none in the core; the settle and start benches run long enough to show it, and the
   model bench will take the bias time constant.
 
@@ -248,3 +248,34 @@ and corner.
   held AMPOK low, which cleared the ready count.
 - Fix: the detector's pull-down MSD from 0.5/16 to 0.15/20 um, a 25th of the replica
   current, still far above the leakage of the zero-current state.
+
+## Bench: CPU of the whole sign-off run
+
+- Limit: the whole .ci/run within 200 CPU minutes, so that it ends in under 100 minutes on
+  two cores.
+- Figure: 478 CPU minutes in the sign-off run of commit 9f1f8d0; settle12 and settle32
+  took 354 of them, 23 runs each (five corners and six mismatch samples at three corners).
+  With the core and regulator extracted, one settle32 run at tt took 544 CPU seconds for
+  212 thousand time points (2.6 ms a point, 3.7 Newton iterations a point), settle12 226
+  seconds, clock32 411, clock12 286, start32 491 and wake32 569 (signoff sim BENCH
+  --corner tt, time(1) user seconds over the runs, 8 cores shared by about 20 processes).
+- Cause: 123 PSP devices evaluated at every point, and at least 100 points a cycle. The
+  clock edges add about half as many again and a sixth of all points are rejected.
+- Attempt 1, solver settings: a truncation tolerance of 7, 3 or 2 (with gmin, chgtol or
+  reltol changed as well), and a step of a 50th of a period at a tolerance of 1, each
+  stopped with "timestep too small" in some runs (see the convergence note above). Only a
+  tolerance of 1 with a 100th of a period ran every corner, so the step stays.
+- Attempt 2, tie cells for idle logic: the settle and clock benches drive the analog part
+  alone, with en_ana and range_q tied to the rails and the clock gate from the kit, and
+  no d_cosim bridge. That took 0.62 of the CPU of the whole macro with its logic.
+- Attempt 3, start state and run length: settle32 from 36 to 24 us with the kick lowered
+  from 260 to 180 uA, since the loop rings with a period near 19 us and a smaller kick
+  overshoots less (5 percent against 7 at 260 uA and 16 at 430 uA). At tt it reads
+  286.97 mV against 286.37 mV, settle_pct 2.29 against 1.54 percent and idd_ua 51.4
+  against 50.2 uA, at 365 CPU seconds against 544 (ngspice on copies of the deck that
+  signoff sim wrote, with the kick and the length changed). settle12 from 36 to 16 us:
+  286.39 against 287.02 mV and 111 CPU seconds a run against 226. clock12's fast-crystal
+  phase from 40 to 16 us: duty 50.310 against 50.310 percent, pull 687.7 against 688.3 ppm,
+  159 CPU seconds against 286 (signoff sim BENCH --corner tt).
+- The rest is the loop's own settling at 32 MHz and the locked corners and samples, so the
+  budget stays in signoff/pending with the whole run's figure from the README.
