@@ -8,7 +8,7 @@ BLOCKS := xosc_core xosc_mirror xosc_reg xosc_clkext
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout pex rules rtl run test pytest signoff clean
+.PHONY: all netlist layout pex rules pictures rtl run mismatch test pytest signoff clean
 
 all: netlist rtl
 
@@ -43,6 +43,11 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py
 rules: build/gds/xosc_core.gds build/gds/xosc_reg.gds
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/rules.py $^
 
+# LAYOUT PICTURES FOR THE README
+pictures: build/gds/xosc_core.gds build/gds/xosc_reg.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) doc/layout_png.py build/gds/xosc_core.gds doc/xosc_core_layout.png
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) doc/layout_png.py build/gds/xosc_reg.gds doc/xosc_reg_layout.png
+
 # LOGIC
 rtl: build/rtl/xosc_ctrl.vvp
 
@@ -54,6 +59,13 @@ build/rtl/xosc_ctrl.vvp: rtl/xosc_ctrl.sv
 run: netlist layout pex rtl
 	signoff sim signoff/xosc.toml settle12 --corner tt --samples 0
 	signoff sim signoff/xosc.toml settle32 --corner tt --samples 0
+
+# MISMATCH, 30 SAMPLES
+# Outside CI: about four CPU hours. doc/mismatch.md records the result.
+mismatch: netlist layout pex rtl
+	signoff sim signoff/xosc.toml settle12 --corner tt --samples 30
+	signoff sim signoff/xosc.toml settle32 --corner tt --samples 30
+	$(PYTHON) doc/mismatch.py build/signoff doc/mismatch.md
 
 # WHOLE CHECK
 test: netlist layout pex rtl pytest rules signoff
