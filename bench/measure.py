@@ -166,6 +166,17 @@ def envelope_minimum(centres, amplitudes):
     return float(np.min(amplitudes[half]))
 
 
+def envelope_at(centres, amplitudes, when):
+    """Envelope at a time inside the record, interpolated between the cycles beside it."""
+    centres = np.asarray(centres, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if len(amplitudes) < 2 or centres.shape != amplitudes.shape:
+        raise MeasureError("an envelope needs two cycles")
+    if not centres[0] <= when <= centres[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the envelope's cycles")
+    return float(np.interp(when, centres, amplitudes))
+
+
 # CLOCK
 
 def duty_pct(t, v, level):

@@ -116,7 +116,37 @@ def wake(data, megahertz):
     }
 
 
-BENCHES = {"settle": settle, "clock": clock, "start": start, "wake": wake}
+def ready(data, megahertz):
+    """Gate amplitude when READY rises, the full-Q crystal started below the AMPOK threshold.
+
+    AMPOK is high for a few microseconds after the wake, while the regulator's branch
+    current is still zero, so the threshold is the last rise of AMPOK before READY and the
+    start is read where that first pulse ends.
+    """
+    time = column(data, "time")
+    supply = float(np.max(column(data, "v(vdd)")))
+    rises = measure.crossings(time, column(data, "v(ready)"), 0.5 * supply)
+    if len(rises) == 0:
+        raise measure.MeasureError("READY never rose")
+    good = column(data, "v(xdut.ampok)")
+    good_rises = measure.crossings(time, good, 0.5 * supply)
+    good_rises = good_rises[good_rises < rises[0]]
+    if len(good_rises) == 0:
+        raise measure.MeasureError("AMPOK did not rise before READY")
+    falls = measure.crossings(time, good, 0.5 * supply, rising=False)
+    falls = falls[falls < good_rises[-1]]
+    awake = falls[0] if len(falls) else time[0]
+    centres, amplitudes = measure.envelope(time, column(data, "v(xi)"))
+    return {
+        "v1_ready_mv": 1e3 * measure.envelope_at(centres, amplitudes, rises[0]),
+        "v1_ampok_mv": 1e3 * measure.envelope_at(centres, amplitudes, good_rises[-1]),
+        "v1_start_mv": 1e3 * measure.envelope_at(centres, amplitudes, max(awake, centres[0])),
+        "ready_us": 1e6 * float(rises[0]),
+        "count_us": 1e6 * float(rises[0] - good_rises[-1]),
+    }
+
+
+BENCHES = {"settle": settle, "clock": clock, "start": start, "wake": wake, "ready": ready}
 MORE_WAVES = {"clock": ["wave_fast.txt"]}
 
 

@@ -1,8 +1,7 @@
-sleep: supply current of the whole macro asleep, both ranges, from a transient with EN low
+sleep: supply current asleep, both ranges, analog part and clock gate with the logic's sleep levels, from a transient
 
 .include bench/crystal.spice
 .include bench/integration.spice
-.include bench/xosc_ctrl.spice
 .include spice/xosc.spice
 
 * SUPPLIES
@@ -11,17 +10,17 @@ vdd12 vdd12 0 {vdd}
 vdd32 vdd32 0 {vdd}
 vaux aux 0 {vdd}
 
-* INPUTS
-* EN stays low; each macro latches its RANGE while asleep.
-xbuf_en en 0 aux 0 sg13g2_buf_1
-xbuf_range12 range12 0 aux 0 sg13g2_buf_1
-xbuf_range32 range32 aux aux 0 sg13g2_buf_1
-
 * MACROS, PACKAGES AND CRYSTALS
-x12 xi12 xo12 en range12 clk12 ready12 vdd12 0 xosc
+* The analog part and the clock gate of each macro, with EN_ANA, RANGE_Q and the gate
+* enable tied to the levels that the logic holds in sleep. One ngspice run can start
+* the logic's co-simulation only once, and a second xosc instance would run with its
+* logic dead ("This VVP simulation has already run"), so the logic is left out here.
+x12 xi12 xo12 0 0 clk_raw12 ampok12 started12 vdd12 0 xosc_analog
+xgate12 clk12 clk_raw12 0 vdd12 0 sg13g2_lgcp_1
 xpackage12 xi12 xo12 pa12 pb12 package
 xcrystal12 pa12 pb12 xtal12
-x32 xi32 xo32 en range32 clk32 ready32 vdd32 0 xosc
+x32 xi32 xo32 0 vdd32 clk_raw32 ampok32 started32 vdd32 0 xosc_analog
+xgate32 clk32 clk_raw32 0 vdd32 0 sg13g2_lgcp_1
 xpackage32 xi32 xo32 pa32 pb32 package
 xcrystal32 pa32 pb32 xtal32
 
@@ -34,8 +33,6 @@ cload32 clk_out32 0 5f
 .control
 save i(vdd12) i(vdd32)
 tran 20n 20u 0 20n
-* The logic's outputs start low at the operating point, so the 32 MHz macro's range
-* latch opens just after time zero; the current is read after 10 us.
 meas tran i12 avg i(vdd12) from=10u to=20u
 meas tran i32 avg i(vdd32) from=10u to=20u
 let i12_na = -i12*1e9

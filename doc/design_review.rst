@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan. They worked concrete cases by hand with the equations of Vittoz, *Low-Power
 Crystal and MEMS Oscillators*, and reported faults with their failing cases. A second
-reading of the plan and the specification added R18. The plan carries every fix. The last
+reading of the plan and the specification added R18, and a review of the first full
+sign-off run added R19 to R25. The plan carries every fix. The last
 column names the bench or test that covers each finding; rows marked *to come* name work
 that is listed in signoff/pending.
 
@@ -132,7 +133,76 @@ that is listed in signoff/pending.
        that is transparent only while en_ana is low keeps its random state, so a 32 MHz
        crystal can run on the 12 MHz capacitors (about 2.5 R_m).
      - Serious
-     - range_q is transparent while en_ana or AMPOK is low (AMPOK is low at power-up), and
-       RANGE must be stable while EN is high.
+     - range_q is transparent while en_ana is low or the regulator's replica has not yet
+       started (SUR, low at power-up; AMPOK before R22), and RANGE must be stable while EN
+       is high.
      - start12 and start32 power up with EN tied high (own rows start_range_12m,
        start_range_32m); logic bench case *to come*
+   * - R19
+     - READY before the amplitude is good. At ss_cold AMPOK rose at 162.7 mV on XI against
+       about 206 mV regulated (reg bench). With the full-Q crystal the envelope near
+       regulation moves over hundreds of microseconds, and 256 cycles last 8 us at 32 MHz,
+       so READY came near the AMPOK threshold. wake32 hides this with the fast crystal.
+     - Serious
+     - Open. A comparator threshold high enough (MCB near 1.0 um) sits within 3 percent
+       of the regulated point at ss_cold, where AMPOK could then stay low for ever. The
+       regulated amplitude at ss_cold must rise first (R23), then MCB goes near 1.1 to
+       1.2 um.
+     - ready32, full-Q crystal kicked just below the threshold (own row
+       ready_amplitude_full_q_32m, in signoff/pending)
+   * - R20
+     - rn12, rn32, sat12, sat32, reg and regramp read device parameters by instance name,
+       which an extracted, renumbered netlist does not have, so their figures were void
+       once a layout key was set (rn32 printed rn_ratio with its guard empty).
+     - Serious
+     - No bench reads a device of a drawn cell. I0 is read through a 0 V source between the
+       mirror and the core, R6 from a copy of its four rppd units at the corner, and the
+       saturation margins and V_DS6 from copies of M1, M2 and M6 placed in the bench, whose
+       terminals follow the real nets through controlled sources (the copies read the
+       schematic's own devices exactly at tt). Each guard prints a figure of its own.
+     - own rows rn_guard_12m, rn_guard_32m, sat_search_12m, sat_search_32m,
+       reg_start_current; tests/test_bench_sizes.py keeps the copies equal to the
+       schematics
+   * - R21
+     - clock12 and clock32 started every corner at the motional current of tt. At ff_cold
+       the 12 MHz run read its duty while V1 fell from 278 to 273 mV against 238 mV
+       regulated there, with the bias throttled.
+     - Moderate
+     - Each clock bench first runs the fast crystal to the corner's regulated motional
+       current, then starts the full-Q crystal at that current, and prints V1 over the
+       measured window against the regulated V1.
+     - own rows clock_amp_12m, clock_amp_32m (clock12.v1_dev_pct, clock32.v1_dev_pct,
+       at most 5 percent)
+   * - R22
+     - The range latch was transparent whenever AMPOK was low, so an AMPOK dip while
+       running let range_q follow the pin and dropped READY for 256 cycles or more.
+     - Moderate
+     - The latch holds from the moment the regulator's replica runs (SUR, high once the
+       replica's start-up detector releases, pulled to VDD in sleep) until en_ana falls.
+       It is still open from power-up until the replica runs, which keeps R18's fix.
+     - start12, start32 (range rows), wake32; logic bench case *to come*
+   * - R23
+     - The amplitude window is used to its edges: about 205 mV at ss_cold and 390 mV at
+       ff_hot with mismatch. The passives' corner moves the amplitude by 27 to 47 mV on top
+       of its PTAT spread of 1.62 from -40 to 105 C.
+     - Moderate
+     - Open. The attenuator top C4 went from 0.55 to 0.53 pF, which centres the amplitude
+       by 2 percent. The 15 mV margin at both ends is not reached, since the amplitude
+       follows U_T by (5.49) and the passives add about 6 percent either way.
+     - amp and amp mismatch rows; `make mismatch` (30 samples at tt, doc/mismatch.md)
+   * - R24
+     - In the 32 MHz range the open bottom plates of C1B and C2B sat at VDD through weak
+       PMOS and followed the pins, so M10 and M12 saw about 1.7 V from drain to gate at
+       ff_hot, above the 1.6 V that the kit allows sg13_lv devices.
+     - Moderate
+     - M11 and M13 hold the open bottom plates at the drain DC, so they swing about V_D0
+       inside the rails. The sleep current is taken in both ranges at 27 and 105 C.
+     - sleep bench at 27 and 105 C in both ranges (own rows sleep_current_12m,
+       sleep_current_32m, sleep_current_hot_12m, sleep_current_hot_32m)
+   * - R25
+     - xosc_core.sch, xosc_mirror.sch and xosc_reg.sch were typed out by Python writers
+       with a parameter override, although these blocks are not regular.
+     - Minor
+     - The schematics are the sources, edited in xschem with the reason for each size
+       beside its device, and the writers are removed.
+     - make netlist

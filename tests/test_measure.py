@@ -228,3 +228,23 @@ def test_trapezoidal_lag_needs_advancing_time():
         measure.trapezoidal_ppm(np.array([0.0]), 32e6)
     with pytest.raises(MeasureError):
         measure.trapezoidal_ppm(np.array([0.0, 1e-9]), 0.0)
+
+
+# ENVELOPE AT A TIME
+
+def test_envelope_at_interpolates_a_ramp():
+    centres = np.array([0.0, 1e-6, 2e-6])
+    amplitudes = np.array([0.1, 0.2, 0.4])
+    assert measure.envelope_at(centres, amplitudes, 1.5e-6) == pytest.approx(0.3)
+    assert measure.envelope_at(centres, amplitudes, 0.5e-6) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("when", [-1e-9, 2.1e-6])
+def test_envelope_at_outside_the_record_fails(when):
+    with pytest.raises(MeasureError):
+        measure.envelope_at([0.0, 1e-6, 2e-6], [0.1, 0.2, 0.4], when)
+
+
+def test_envelope_at_needs_two_cycles():
+    with pytest.raises(MeasureError):
+        measure.envelope_at([0.0], [0.1], 0.0)

@@ -52,3 +52,46 @@ def test_wake_without_enable_fails():
     data["v(en)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         post.wake(data, 32)
+
+
+def ready_data(ready_at=12e-6, wake_pulse=3e-6, ampok_at=4e-6):
+    """Envelope rising from 200 to 220 mV over 16 us; AMPOK high from the wake to
+    wake_pulse, again from ampok_at; READY at ready_at."""
+    t = np.arange(0, 16e-6, 1 / 32e6 / 50)
+    amplitude = 0.2 + 0.02 * t / 16e-6
+    gate = 0.3 + amplitude * np.sin(2 * math.pi * 32e6 * t)
+    ampok = np.where((t < wake_pulse) | (t > ampok_at), 1.2, 0.0)
+    ampok[0] = 0.0
+    ready = np.where(t > ready_at, 1.2, 0.0)
+    return {"time": t, "v(xi)": gate, "v(ready)": ready, "v(xdut.ampok)": ampok,
+            "v(vdd)": np.full_like(t, 1.2)}
+
+
+def test_ready_reads_the_envelope_at_each_event():
+    figures = post.ready(ready_data(), 32)
+    assert figures["v1_ready_mv"] == pytest.approx(215, abs=0.3)
+    assert figures["v1_ampok_mv"] == pytest.approx(205, abs=0.3)
+    assert figures["v1_start_mv"] == pytest.approx(203.75, abs=0.3)
+    assert figures["ready_us"] == pytest.approx(12, abs=0.01)
+    assert figures["count_us"] == pytest.approx(8, abs=0.01)
+
+
+def test_ready_without_ready_fails():
+    data = ready_data()
+    data["v(ready)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        post.ready(data, 32)
+
+
+def test_ready_before_ampok_fails():
+    data = ready_data()
+    data["v(xdut.ampok)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        post.ready(data, 32)
+
+
+def test_ready_without_the_ampok_vector_fails():
+    data = ready_data()
+    del data["v(xdut.ampok)"]
+    with pytest.raises(measure.MeasureError):
+        post.ready(data, 32)

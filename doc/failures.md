@@ -279,3 +279,34 @@ and corner.
   159 CPU seconds against 286 (signoff sim BENCH --corner tt).
 - The rest is the loop's own settling at 32 MHz and the locked corners and samples, so the
   budget stays in signoff/pending with the whole run's figure from the README.
+
+## Logic: READY below the amplitude window with the full-Q crystal
+
+- Limit: V1 at least 200 mV when READY rises with the full-Q crystal (own row
+  ready_amplitude_full_q_32m).
+- Figure: 163.1 mV at ss_cold, with AMPOK rising at 158.6 mV against 208.5 mV regulated,
+  and 221.4 mV at tt (signoff sim ready32 on a copy of the configuration with the bench
+  added, tt and ss_cold only).
+- Cause: AMPOK rises at about 0.76 of the regulated amplitude. Near it the full-Q
+  envelope moves with a time constant of hundreds of microseconds (120 to 170 us from
+  0.79 to 0.97 of the regulated amplitude, from the envelope equation with the
+  regulator's curve), so the 256-cycle count (8 us) adds only about 3 percent.
+- Attempt 1: MCB 1.0/16 um instead of 1.5/16 um, on copies of the netlists at ss_cold.
+  AMPOK then still holds at the regulated point at ss_cold and ss_hot, but from 190.6 mV
+  it rose for 4.3 us while the regulator settled, fell again and stayed low to 40 us at
+  201.9 mV. The threshold lies between 202 and 209 mV, within 3 percent of the regulated
+  point, so a sample or a dip could hold AMPOK low for ever. Not kept.
+- Attempt 2 (analysis): a count of 4096 cycles (128 us at 32 MHz, 341 us at 12 MHz) with
+  MCB near 1.2 um would let the envelope climb past 200 mV, at about 45 CPU minutes a
+  corner for a bench that shows it. Not tried.
+- Open: the regulated amplitude at ss_cold must rise to about 215 mV first (R23), so
+  that a threshold near 0.93 of it clears 200 mV. The row stays in signoff/pending.
+
+## Bench: two co-simulated logic blocks in one ngspice run
+
+- Figure: the 32 MHz macro of the old sleep bench ran with its logic dead (d_cosim
+  printed "This VVP simulation has already run", with no inputs or outputs); a second
+  transient in one deck does the same.
+- Cause: d_cosim runs its Icarus simulation once in an ngspice process.
+- Fix: the sleep bench ties EN_ANA, RANGE_Q and the gate enable to their sleep levels on
+  the analog parts, and every bench with the logic runs one transient.
