@@ -17,16 +17,19 @@ xw_clk clk 0 cparasitic c=10f
 xpackage xi xo pa pb package
 
 * CRYSTALS
-* Each crystal hangs from the package pin through a resistor that alter sets to 1 mohm
-* (in) or 1 Tohm (out). The first run finds the regulated motional current with the
-* fast crystal; the second starts the full-Q crystal at that current, because its own
-* envelope would take milliseconds to get there.
-rfast pa fa 1m
+* Each crystal hangs from the package pin through a resistor of 1 mohm (in) or 1 Tohm
+* (out). The first run finds the regulated motional current with the fast crystal; the
+* second starts the full-Q crystal at that current, because its own envelope would take
+* milliseconds to get there. The second run's operating point is found afresh (alterparam
+* and reset): started from the first run's last point it failed at ff_cold and fell back
+* to a transient operating point with the wrong amplitude.
+.param fast_r=1m full_r=1e12 fast_kick=260u full_kick=0
+rfast pa fa {fast_r}
 xfast fa pb kfast xtal32_fast_set
-vkfast kfast 0 dc 260u
-rfull pa fu 1e12
+vkfast kfast 0 dc {fast_kick}
+rfull pa fu {full_r}
 xfull fu pb kfull xtal32_set
-vkfull kfull 0 dc 0
+vkfull kfull 0 dc {full_kick}
 
 * CLOCK LOAD
 xload clk_out clk aux 0 sg13g2_buf_2
@@ -48,10 +51,11 @@ let imotional = (ihi - ilo)/2
 wrdata wave_fast.txt v(xi)
 
 * CLOCK, FULL-Q CRYSTAL
-alter rfast = 1e12
-alter rfull = 1m
-alter vkfast dc = 0
-alter vkfull dc = $&imotional
+alterparam fast_r = 1e12
+alterparam full_r = 1m
+alterparam fast_kick = 0
+alterparam full_kick = $&imotional
+reset
 save v(xi) v(clk) v(vdd)
 let step = period/cycle_points
 tran $&step 6u 0 $&step

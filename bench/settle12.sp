@@ -16,8 +16,9 @@ xgate clk clk_raw vdd vdd 0 sg13g2_lgcp_1
 xw_clk clk 0 cparasitic c=10f
 xpackage xi xo pa pb package
 * 160 uA starts the gate at about 70 percent of its regulated amplitude (221 uA at tt,
-* sat12), so the run is the amplitude loop's answer to a step. The loop is within 1
-* percent after 7 us at tt, so 16 us reads the final amplitude.
+* sat12), so the run is the amplitude loop's answer to a step. The same kick lies above
+* the regulated amplitude at the cold corners, where the envelope then falls with a time
+* constant near 3.5 us, so the run lasts 28 us.
 xcrystal pa pb xtal12_fast ikick=160u
 
 * CLOCK LOAD
@@ -25,7 +26,7 @@ xload clk_out clk aux 0 sg13g2_buf_2
 cload clk_out 0 5f
 
 .save v(xi) i(vdd)
-.tran {1/12e6/100} 16u 0 {1/12e6/100}
+.tran {1/12e6/100} 28u 0 {1/12e6/100}
 
 .control
 set wr_singlescale

@@ -110,29 +110,53 @@ take three quarters, and the budget is an open item.
 | wake32 | 1 | 5.7 | 5.7 |
 | all | 98 | | 478 |
 
+## Layout
+
+The core and the regulator are drawn by KLayout scripts with the kit's PCells
+(layout/xosc_core.py, layout/xosc_reg.py). Each has a configuration of kind analog,
+signoff/xosc_core.toml and signoff/xosc_reg.toml, which runs the kit's DRC, LVS and a
+capacitance extraction and then its own row on the extracted netlist (rn_32m_core,
+start_reg). In signoff/xosc.toml every bench simulates both cells extracted, with their
+fingers and MIM units merged back into the schematic's devices by layout/merge_fingers.py;
+the mirror bank and the extractor are still schematics with estimated wire loads.
+layout/rules.py measures LU.b and the wide-metal spacings on both GDS as well.
+
+| Cell | Size | Contents |
+|---|---|---|
+| xosc_core | 124.5 x 150.4 um | M1 in fingers beside its replica M8, the pseudo-resistors, C1 and C2 as arrays of one MIM unit, the range switches and sleep clamps |
+| xosc_reg | 185.3 x 180.5 um | M6 and both halves of M8 as a common-centroid array of equal units with dummies, the cascodes beside it, R6 and its replica interleaved, the attenuator and filter MIMs, substrate ties |
+
+![xosc_core](doc/xosc_core_layout.png) ![xosc_reg](doc/xosc_reg_layout.png)
+
+The pictures are made by `make pictures` (doc/layout_png.py) from the GDS of the scripts.
+
 ## Design
 
 | Block | Main devices and why |
 |---|---|
-| xosc_core | M1 sg13_lv_nmos 72/0.3 um in 24 fingers, 1.9 mS at 110 uA in ss_hot for 5 R_m at 32 MHz; PMOS pseudo-resistor M3A, M3B 0.3/20 um from XO to XI and a replica diode M8 of M1 set the drain 0.4 to 0.5 V above the gate; C1, C2 as cap_cmim banks, C2 = 2 C1, the 12 MHz parts switched at their bottom plates |
+| xosc_core | M1 sg13_lv_nmos 72/0.3 um in 24 fingers, 1.9 mS at 110 uA in ss_hot for 5 R_m at 32 MHz; PMOS pseudo-resistor M3A, M3B 0.3/20 um from XO to XI and a replica diode M8 of M1 at I0/200 set the drain 0.4 to 0.5 V above the gate; C1, C2 as cap_cmim banks, C2 = 2 C1, the 12 MHz parts switched at their bottom plates, which sit at the drain DC when open |
 | xosc_mirror | M2 in 2/2 um PMOS units, 52 at 12 MHz and 100 at 32 MHz, so I0/I0start is the same in both ranges; 8 + 8 units feed the extractor |
-| xosc_reg | Vittoz regulator (5.48): M6 24/1.5 um and M8 sixteen times wider in weak inversion, R6 32.1 kohm rppd, cascodes holding V_DS6 above 5 U_T, an MIM attenuator, a replica with its own start-up, and AMPOK from the ratio of the loop current to the replica's |
+| xosc_reg | Vittoz regulator (5.48): M6 24/1.5 um and M8 sixteen times wider in weak inversion, R6 32.1 kohm rppd, cascodes holding V_DS6 above 5 U_T, an MIM attenuator, a replica with its own start-up (SUR high once it runs), and AMPOK from the ratio of the loop current to the replica's |
 | xosc_clkext | AC-coupled inverter (0.25 pF, 254 kohm to a replica of its trip point), starved from ICLK on both sides, long-channel devices, then an inv_2-strength buffer; clk_raw is held low in sleep |
-| xosc_ctrl | RTL in Icarus through d_cosim: asynchronous clears from en_ana or AMPOK low, range latch transparent while either is low, a 256-cycle AMPOK-qualified ready count, and the kit's sg13g2_lgcp_1 clock gate |
+| xosc_ctrl | RTL in Icarus through d_cosim: asynchronous clears from en_ana or AMPOK low, range latch open while en_ana is low or the replica has not started, a 256-cycle AMPOK-qualified ready count, and the kit's sg13g2_lgcp_1 clock gate |
 
 ## Use
 
 The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under
-$PDK_ROOT, xschem and Icarus Verilog. Only a last line of SIGNOFF PASS from `signoff run`
-is signed off; SIGNOFF OPEN means that every failing item is on signoff/pending.
+$PDK_ROOT, xschem, Icarus Verilog, Magic, Netgen, and KLayout with a Python that imports
+its klayout module ($PYTHON_EXE). Only a last line of SIGNOFF PASS from `signoff run` is
+signed off; SIGNOFF OPEN means that every failing item is on signoff/pending, which CI
+prints.
 
 ```
-make run     # netlists, then the macro at tt in both ranges (no mismatch), printing its figures
-make test    # build from source, pytest, then signoff run on every configuration in signoff/
+make run       # netlists, layout and extraction, then the macro at tt in both ranges (no mismatch)
+make test      # build from source, pytest, the own rule script, then signoff run on every configuration
+make mismatch  # outside CI: 30 mismatch samples of both settle benches at tt, into doc/mismatch.md
+make pictures  # the layout pictures above
 ```
 
-.ci/run installs the Python packages (numpy, scipy, pytest) in a project-local venv and
-calls `make test`.
+.ci/run installs the Python packages (numpy, scipy, pytest) in a project-local venv, and
+the klayout module there if $PYTHON_EXE lacks it, and calls `make test`.
 
 ## Files
 
@@ -143,5 +167,6 @@ calls `make test`.
 | rtl/ | xosc_ctrl.sv, the control logic |
 | bench/ | ngspice decks, crystal and package models, the d_cosim wrapper, measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest: measurement code, post-processing and crystal models |
-| doc/ | design review table, failure notes, cpu_per_bench.py |
+| layout/ | KLayout scripts of the drawn cells, the finger merge and the own rule script |
+| tests/ | pytest: measurement code, post-processing, crystal models, bench copies, rule script and finger merge; cases in tests/cases, planted faults in tests/faults |
+| doc/ | design review table, failure notes, crossings, the 30-sample mismatch record, and the scripts behind the CPU table, the mismatch record and the pictures |

@@ -277,8 +277,15 @@ and corner.
   286.39 against 287.02 mV and 111 CPU seconds a run against 226. clock12's fast-crystal
   phase from 40 to 16 us: duty 50.310 against 50.310 percent, pull 687.7 against 688.3 ppm,
   159 CPU seconds against 286 (signoff sim BENCH --corner tt).
-- The rest is the loop's own settling at 32 MHz and the locked corners and samples, so the
-  budget stays in signoff/pending with the whole run's figure from the README.
+- settle12 at 16 us then missed settle_12m in the first whole run with these benches
+  (.ci/run on a clean clone of commit 2d3a853): 5.63 percent at ff_cold, 5.39 at ss_hot
+  and up to 5.93 at ss_cold with mismatch. The kick of 160 uA lies above the regulated
+  amplitude at the cold corners and far below it at ss_hot, and the envelope there still
+  moved with a time constant near 3.5 us in the last half of the run. settle12 now runs
+  28 us; that run's envelopes put the last half within about 2 percent at every corner.
+  settle32 at 24 us read at most 4.65 percent (ff_cold), where the loop still rings.
+- The rest is the loop's own settling and the locked corners and samples, so the budget
+  stays in signoff/pending with the whole run's figure from the README.
 
 ## Logic: READY below the amplitude window with the full-Q crystal
 
@@ -310,3 +317,16 @@ and corner.
 - Cause: d_cosim runs its Icarus simulation once in an ngspice process.
 - Fix: the sleep bench ties EN_ANA, RANGE_Q and the gate enable to their sleep levels on
   the analog parts, and every bench with the logic runs one transient.
+
+## Bench: the full-Q clock run's operating point
+
+- Figure: clock12 at ff_cold read duty 54.51 percent, pull 1024.8 ppm and V1 455 mV
+  against 238 mV regulated (v1_dev_pct 92.4) in the first whole run with the two-phase
+  clock benches (.ci/run on a clean clone of commit 2d3a853).
+- Cause: the full-Q run's operating point started from the fast run's last time point.
+  Gmin and source stepping failed from there, and the transient fallback left the crystal
+  ringing at about twice the regulated amplitude.
+- Fix: the crystals' resistors and kicks are parameters, and the second run follows
+  alterparam and reset, so its operating point is found afresh as the first one is:
+  duty 50.25 percent, 715.8 ppm, v1_dev_pct 2.50 at ff_cold, and 50.31 percent,
+  688.5 ppm at tt against 688.3 ppm before (signoff sim clock12 --corner ff_cold, tt).
