@@ -65,7 +65,7 @@ run: netlist layout pex rtl
 mismatch: netlist layout pex rtl
 	signoff sim signoff/xosc.toml settle12 --corner tt --samples 30
 	signoff sim signoff/xosc.toml settle32 --corner tt --samples 30
-	$(PYTHON) doc/mismatch.py build/signoff doc/mismatch.md
+	$(PYTHON) doc/mismatch.py build/signoff doc/mismatch.md "commit $$(git rev-parse --short HEAD)"
 
 # WHOLE CHECK
 test: netlist layout pex rtl pytest rules signoff
