@@ -42,7 +42,8 @@ let period = 1/12e6
 
 * REGULATED AMPLITUDE, FAST CRYSTAL
 save v(xi) i(l.xfast.lm)
-let step = period/50
+* A 50th of a period stopped with "timestep too small" at ss_cold.
+let step = period/100
 tran $&step 16u 0 $&step
 let from = 16u - 10*period
 meas tran ihi max i(l.xfast.lm) from=$&from to=16u

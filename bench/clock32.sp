@@ -42,7 +42,8 @@ let period = 1/32e6
 
 * REGULATED AMPLITUDE, FAST CRYSTAL
 save v(xi) i(l.xfast.lm)
-let step = period/50
+* A 50th of a period stopped with "timestep too small" at ss_cold.
+let step = period/100
 tran $&step 20u 0 $&step
 let from = 20u - 10*period
 meas tran ihi max i(l.xfast.lm) from=$&from to=20u
