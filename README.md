@@ -28,31 +28,32 @@ through the kit's clock gate once the amplitude is good.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/xosc.toml`, called by .ci/run on a
-clean clone of commit 9f1f8d0 on 2026-12-24, which ended SIGNOFF OPEN (every failing item is
-on signoff/pending). All figures are from the schematic netlists, with junction areas and
-estimated wire loads; no block is drawn yet, so none is from an extracted layout. The table
-is that run's spec/table.md; Worst is the figure nearest its limit over the corners and
-samples that the row covers.
+clean clone of commit 8e53097 on 2026-12-24. The core and the regulator are simulated
+from their extracted layouts (capacitance only, fingers merged), and the mirror bank, the
+extractor, the logic and the kit's cells from their schematics, so signoff marks each row
+"on the schematic". Rows not met, and parts not built yet, are in signoff/pending, which
+CI prints. The table is that run's spec/table.md; Worst is the figure nearest its limit
+over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Negative resistance at full start-up bias over R_m, 12 MHz range | at least 5 | 9.7099 |  | ss_hot | 9.7099 | 14.706 | met on the schematic |
-| Negative resistance at full start-up bias over R_m, 32 MHz range | at least 5 | 8.3541 |  | ss_hot | 8.3541 | 11.394 | met on the schematic |
-| Regulated gate amplitude, 12 MHz range | at least 200, at most 400 | 206.33 | mV | ss_cold | 206.33 | 385.17 | met on the schematic |
-| Regulated gate amplitude, 32 MHz range | at least 200, at most 400 | 208.5 | mV | ss_cold | 208.5 | 379.76 | met on the schematic |
-| Regulated gate amplitude with mismatch, 12 MHz range | at least 200, at most 400 | 204.9 | mV | ss_cold sample 1 | 204.9 | 390.16 | met on the schematic |
-| Regulated gate amplitude with mismatch, 32 MHz range | at least 200, at most 400 | 206.84 | mV | ss_cold sample 1 | 206.84 | 384.56 | met on the schematic |
-| Envelope deviation from its final value, 12 MHz range | at most 5 | 0.058298 | % | ff_hot | 0.025304 | 0.058298 | met on the schematic |
-| Envelope deviation from its final value, 32 MHz range | at most 5 | 0.48279 | % | ss_hot | 0.064016 | 0.48279 | met on the schematic |
-| Regulated supply current, 32 MHz range | at most 150 | 49.837 | uA | tt | 49.837 | 49.837 | met on the schematic |
-| Regulated supply current, 32 MHz range, stretch | at most 60 | 49.837 | uA | tt | 49.837 | 49.837 | met on the schematic (stretch) |
-| Clock duty cycle into one standard-cell buffer, 12 MHz range | at least 45, at most 55 | 53.284 | % | ff_cold | 50.147 | 53.284 | met on the schematic |
-| Clock duty cycle into one standard-cell buffer, 32 MHz range | at least 45, at most 55 | 49.27 | % | ss_cold | 49.27 | 50.584 | met on the schematic |
-| Clock frequency above the motional frequency, 12 MHz range | at least 0, at most 2000 | 652.92 | ppm | ss_cold | 652.92 | 756.91 | met on the schematic |
-| Clock frequency above the motional frequency, 32 MHz range | at least 0, at most 2000 | 442.34 | ppm | ss_cold | 442.34 | 503.44 | met on the schematic |
+| Negative resistance at full start-up bias over R_m, 12 MHz range | at least 5 | 9.7125 |  | ss_hot | 9.7125 | 14.614 | met on the schematic |
+| Negative resistance at full start-up bias over R_m, 32 MHz range | at least 5 | 8.3283 |  | ss_hot | 8.3283 | 11.324 | met on the schematic |
+| Regulated gate amplitude, 12 MHz range | at least 200, at most 400 | 208.56 | mV | ss_cold | 208.56 | 388.82 | met on the schematic |
+| Regulated gate amplitude, 32 MHz range | at least 200, at most 400 | 210.66 | mV | ss_cold | 210.66 | 384.67 | met on the schematic |
+| Regulated gate amplitude with mismatch, 12 MHz range | at least 200, at most 400 | 203.1 | mV | ss_cold sample 6 | 203.1 | 391.59 | met on the schematic |
+| Regulated gate amplitude with mismatch, 32 MHz range | at least 200, at most 400 | 204.65 | mV | ss_cold sample 6 | 204.65 | 386.98 | met on the schematic |
+| Envelope deviation from its final value, 12 MHz range | at most 5 | 2.1286 | % | ff_cold | 0.30185 | 2.1286 | met on the schematic |
+| Envelope deviation from its final value, 32 MHz range | at most 5 | 4.6551 | % | ff_cold | 2.001 | 4.6551 | met on the schematic |
+| Regulated supply current, 32 MHz range | at most 150 | 51.428 | uA | tt | 51.428 | 51.428 | met on the schematic |
+| Regulated supply current, 32 MHz range, stretch | at most 60 | 51.428 | uA | tt | 51.428 | 51.428 | met on the schematic (stretch) |
+| Clock duty cycle into one standard-cell buffer, 12 MHz range | at least 45, at most 55 | 50.424 | % | ss_hot | 50.206 | 50.424 | met on the schematic |
+| Clock duty cycle into one standard-cell buffer, 32 MHz range | at least 45, at most 55 | 50.506 | % | ff_cold | 49.623 | 50.506 | met on the schematic |
+| Clock frequency above the motional frequency, 12 MHz range | at least 0, at most 2000 | 650.1 | ppm | ss_cold | 650.1 | 733.33 | met on the schematic |
+| Clock frequency above the motional frequency, 32 MHz range | at least 0, at most 2000 | 452.59 | ppm | ss_cold | 452.59 | 486.57 | met on the schematic |
 | Clock edges missing or extra after ready, wake from sleep, 32 MHz range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gate amplitude after a supply ramp at 1.08 V and -40 C, 12 MHz range | at least 200 | 205.96 | mV | ss_cold temp=-40 vdd=1.08 | 205.96 | 237.3 | met on the schematic |
-| Gate amplitude after a supply ramp at 1.08 V and -40 C, 32 MHz range | at least 200 | 203.64 | mV | ss_cold temp=-40 vdd=1.08 | 203.64 | 224.43 | met on the schematic |
+| Gate amplitude after a supply ramp at 1.08 V and -40 C, 12 MHz range | at least 200 | 208.54 | mV | ss_cold temp=-40 vdd=1.08 | 208.54 | 240.57 | met on the schematic |
+| Gate amplitude after a supply ramp at 1.08 V and -40 C, 32 MHz range | at least 200 | 207.3 | mV | ss_cold temp=-40 vdd=1.08 | 207.3 | 228.26 | met on the schematic |
 | Start-up time, full-Q crystal, 12 MHz range (model) | at most 3 |  | ms |  |  |  | not measured |
 | Start-up time, full-Q crystal, 32 MHz range (model) | at most 2 |  | ms |  |  |  | not measured |
 | Model against transistors, regulated amplitude, 12 MHz range | at most 10 |  | % |  |  |  | not measured |
@@ -63,52 +64,67 @@ samples that the row covers.
 | Control logic, routing violations | at most 0 |  |  |  |  |  | not measured |
 | Control logic, worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Control logic, worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 100 | 107.88 | mV | ss_hot | 107.88 | 287.13 | met on the schematic |
-| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 50 | 319.28 | mV | ss_hot | 319.28 | 582.59 | met on the schematic |
-| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 100 | 117.53 | mV | ss_cold | 117.53 | 327.08 | met on the schematic |
-| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 50 | 251.56 | mV | ss_hot | 251.56 | 546.93 | met on the schematic |
-| Minimum V_DS of the sensing transistor M6 over the cycle, in U_T | at least 5 | 8.2027 |  | ss_cold | 8.2027 | 11.912 | met on the schematic |
-| Regulator I0(V1) against the weak-inversion curve of the regulator | at most 5 | 18.21 | % | ss_hot | 7.3293 | 18.21 | missed on the schematic |
-| I0 after a 1 ms supply ramp with no crystal, over I0start from the regulator's design values | at least 0.8 | 0.94687 |  | ss_hot | 0.94687 | 1.1038 | met on the schematic |
+| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 100 | 113.94 | mV | ss_hot | 113.94 | 294.58 | met on the schematic |
+| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 50 | 309.37 | mV | ss_hot | 309.37 | 572.64 | met on the schematic |
+| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 100 | 283.93 | mV | ff_hot | 283.93 | 375.96 | met on the schematic |
+| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 50 | 118.03 | mV | ss_hot | 118.03 | 493.69 | met on the schematic |
+| Minimum V_DS of the sensing transistor M6 over the cycle, in U_T | at least 5 | 7.0281 |  | ss_cold | 7.0281 | 11.162 | met |
+| Regulator I0(V1) against the weak-inversion curve of the regulator | at most 5 | 18.748 | % | ff_hot | 5.7481 | 18.748 | missed |
+| I0 after a 1 ms supply ramp with no crystal, over I0start from the regulator's design values | at least 0.8 | 0.96801 |  | ss_hot | 0.96801 | 1.1014 | met on the schematic |
+| Gate amplitude over the clock window against the corner's regulated amplitude, 12 MHz range | at most 5 | 2.4685 | % | ff_cold | 1.9216 | 2.4685 | met on the schematic |
+| Gate amplitude over the clock window against the corner's regulated amplitude, 32 MHz range | at most 5 | 2.9317 | % | ff_cold | 2.3474 | 2.9317 | met on the schematic |
+| I0 at the rn operating point over I0start from R6 and U_T, 12 MHz range (the wrong range reads 1.9) | at least 0.9, at most 1.15 | 1.1018 |  | ff_cold | 0.97197 | 1.1018 | met on the schematic |
+| I0 at the rn operating point over I0start from R6 and U_T, 32 MHz range (the wrong range reads 0.52) | at least 0.9, at most 1.15 | 1.1014 |  | ff_cold | 0.96801 | 1.1014 | met on the schematic |
+| Power balance of the steady-amplitude search, in R_m, 12 MHz range | at most 0.1 | 0.065571 |  | tt | 0.0085437 | 0.065571 | met on the schematic |
+| Power balance of the steady-amplitude search, in R_m, 32 MHz range | at most 0.1 | 0.091762 |  | tt | 0.0034215 | 0.091762 | met on the schematic |
+| Regulator branch current at zero amplitude; the zero-current state reads nA | at least 0.5 | 0.87631 | uA | ss_cold | 0.87631 | 1.6991 | met |
 | Latched range after power-up with EN tied high and RANGE low | at most 0 | 0 |  | tt temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
 | Latched range after power-up with EN tied high and RANGE high | at least 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic |
-| Gate amplitude when READY rises, wake from sleep, 32 MHz range | at least 200 | 286.71 | mV | tt | 286.71 | 286.71 | met on the schematic |
-| Supply current in sleep, from the transient before EN rises | at most 100 | 14.404 | nA | tt | 14.404 | 14.404 | met on the schematic |
+| Gate amplitude when READY rises, wake from sleep, 32 MHz range | at least 200 | 290.63 | mV | tt | 290.63 | 290.63 | met on the schematic |
+| Supply current in sleep, from the transient before EN rises | at most 100 | 14.231 | nA | tt | 14.231 | 14.231 | met on the schematic |
+| Gate amplitude when READY rises, full-Q crystal started below the AMPOK threshold, 32 MHz range | at least 200 |  | mV |  |  |  | not measured |
+| Supply current asleep, 12 MHz range | at most 100 | 14.231 | nA | tt temp=27 | 14.231 | 14.231 | met on the schematic |
+| Supply current asleep, 32 MHz range | at most 100 | 10.092 | nA | tt temp=27 | 10.092 | 10.092 | met on the schematic |
+| Supply current asleep at 105 C, 12 MHz range | at most 300 | 190.96 | nA | tt temp=105 | 190.96 | 190.96 | met on the schematic |
+| Supply current asleep at 105 C, 32 MHz range | at most 300 | 185.66 | nA | tt temp=105 | 185.66 | 185.66 | met on the schematic |
 | Extractor duty from 200 mV at the input, worst of both ranges, running and after a sleep | at least 45, at most 55 | 49.38 | % | ss_cold | 49.38 | 50.448 | met on the schematic |
 | Extractor trip point against VDD/2, worst of both ranges | at least -40, at most 40 | 26.407 | mV | ff_hot | -22.445 | 26.407 | met on the schematic |
 | Extractor input conductance on XI, below a tenth of the lossless G_mcrit of 0.11 mS (12 MHz) | at most 11 | 3.2579 | uS | ff_cold | 2.2506 | 3.2579 | met on the schematic |
 
-In that run the regulated amplitude lies between 205 mV (ss_cold) and 390 mV (ff_hot,
-mismatch), inside the 200 to 400 mV window; the start-up margin is least at ss_hot (rn
-rows). The clock runs 442 to 757 ppm above the motional frequency, read about 13 ppm low
-by the trapezoidal step (doc/failures.md). Rows not met, and parts not built yet, are in
-signoff/pending.
+The regulated amplitude lies between 203 mV (ss_cold, mismatch) and 392 mV (ff_hot, mismatch), met
+but not 15 mV inside the window (doc/failures.md). With 30 mismatch samples at tt both
+ranges lie within 278 to 294 mV at three sigma (doc/mismatch.md). The crossings of the
+short benches are in doc/crossings.md. The clock rows add back the trapezoidal rule's
+(omega h)^2/12, printed as trap_ppm.
 
 ### CPU per bench
 
-Read by doc/cpu_per_bench.py from the files of the same run: each run is one
-single-threaded ngspice process, and the run had the machine's 8 cores to itself, so the
-minutes are CPU minutes (time(1) gave 470 user minutes for the whole of .ci/run, 61
-minutes of wall time). The plan budgeted 190 CPU minutes; the settle benches with mismatch
-take three quarters, and the budget is an open item.
+Read by doc/cpu_per_bench.py from the files of the same run, as the time from each deck
+to its last log. The run had the machine's 8 cores, and time(1) gave 399 user
+minutes for the whole of .ci/run and 52 minutes of wall time. The run on two cores
+(`time taskset -c 0,1 bash .ci/run`) was not made: at this CPU total it would take about
+half the user minutes, above the 100 minutes that the plan allows, and the budget is open
+in signoff/pending (doc/failures.md).
 
 | Bench | Runs | Minutes a run, longest | Minutes in all |
 |---|---|---|---|
-| clkext | 5 | 0.9 | 4.1 |
-| clock12 | 5 | 4.7 | 22.1 |
-| clock32 | 5 | 6.7 | 31.4 |
-| reg | 5 | 2.8 | 14.1 |
-| regramp | 5 | 0.0 | 0.2 |
-| rn12 | 5 | 0.0 | 0.1 |
-| rn32 | 5 | 0.0 | 0.1 |
-| sat12 | 5 | 2.0 | 7.3 |
-| sat32 | 5 | 3.4 | 12.1 |
-| settle12 | 23 | 6.9 | 145.7 |
-| settle32 | 23 | 10.8 | 207.5 |
-| start12 | 3 | 4.0 | 11.4 |
-| start32 | 3 | 5.7 | 15.9 |
-| wake32 | 1 | 5.7 | 5.7 |
-| all | 98 | | 478 |
+| clkext | 5 | 1.3 | 6.0 |
+| clock12 | 5 | 2.8 | 13.1 |
+| clock32 | 5 | 8.0 | 35.5 |
+| ready32 | 5 | 2.7 | 12.3 |
+| reg | 5 | 7.1 | 31.6 |
+| regramp | 5 | 0.1 | 0.5 |
+| rn12 | 5 | 0.1 | 0.2 |
+| rn32 | 5 | 0.1 | 0.3 |
+| sat12 | 5 | 3.8 | 13.2 |
+| sat32 | 5 | 6.2 | 22.9 |
+| settle12 | 23 | 4.0 | 75.4 |
+| settle32 | 23 | 7.9 | 136.1 |
+| sleep | 2 | 0.1 | 0.2 |
+| start12 | 3 | 6.1 | 17.7 |
+| start32 | 3 | 9.2 | 24.5 |
+| wake32 | 1 | 9.4 | 9.4 |
+| all | 105 | | 399 |
 
 ## Layout
 

@@ -215,6 +215,18 @@ and corner.
   point either (.ci/run on a clean clone). The rn decks now take the same 1 pS shunts:
   10.64 and 9.29 R_m at ss_cold (ngspice on copies of those decks), and five corners met
   by signoff sim rn12 and rn32.
+- With the core and regulator extracted, the first whole runs (.ci/run on clean clones of
+  commits 2d3a853 and ccb96da) stopped with "timestep too small" in settle12 at ff_hot
+  (mismatch sample 4, at 12.69 us, node s0 of the regulator), start12 at ff_cold, and
+  clock12 at ss_cold and ss_hot (in the fast-crystal phase at a 50th of a period, on
+  en_ana_b, s0 and AMPOK).
+- Fix: 10 aF from every node to ground (cshunt) in the benches that read no frequency.
+  settle12 at ff_hot, sample 4, then reads 391.59 mV, against 391.70 mV with 100 aF and
+  391.95 mV with reltol 1e-4 instead; start12 at ff_cold finishes too (ngspice on copies
+  of the decks that the run wrote). The shunt also lands on the crystal's inner nodes,
+  where clock12's pull read 150 ppm at ss_cold against 653 ppm in the sign-off run of 9f1f8d0 (10 aF
+  on a 10 fF C_m), so the clock
+  benches go without it and run their fast phase at a 100th of a period.
 
 ## Core: M1 margin at 12 MHz when hot
 
@@ -284,8 +296,13 @@ and corner.
   moved with a time constant near 3.5 us in the last half of the run. settle12 now runs
   28 us; that run's envelopes put the last half within about 2 percent at every corner.
   settle32 at 24 us read at most 4.65 percent (ff_cold), where the loop still rings.
+- Result: the whole .ci/run on a clean clone of commit 8e53097 took 399 user minutes and
+  52 minutes of wall time on 8 cores; settle32 136, settle12 75 and clock32 36 minutes
+  (README table). The 10 aF shunts and the finer fast phase of the clock benches, both
+  needed for convergence with the extracted regulator, and the new ready32 and sleep
+  benches are part of that figure.
 - The rest is the loop's own settling and the locked corners and samples, so the budget
-  stays in signoff/pending with the whole run's figure from the README.
+  stays in signoff/pending with that figure.
 
 ## Logic: READY below the amplitude window with the full-Q crystal
 
@@ -330,3 +347,30 @@ and corner.
   alterparam and reset, so its operating point is found afresh as the first one is:
   duty 50.25 percent, 715.8 ppm, v1_dev_pct 2.50 at ff_cold, and 50.31 percent,
   688.5 ppm at tt against 688.3 ppm before (signoff sim clock12 --corner ff_cold, tt).
+
+## Regulator: amplitude margin inside the window
+
+- Aim: every corner and sample of the amplitude rows at least 15 mV inside 200 to 400 mV.
+- Figure: 203.1 mV at ss_cold (12 MHz, mismatch sample 6) and 391.6 mV at ff_hot (12 MHz,
+  mismatch), 204.7 and 387.0 mV at 32 MHz, with the core and regulator extracted (.ci/run
+  on a clean clone of commit 8e53097). The spread is 188.5 mV, so the window leaves 11.5 mV
+  in all, under 6 mV at each end once centred.
+- Cause: the regulated amplitude follows U_T by (5.49), a factor of 1.62 from -40 to
+  105 C, and the passives' corners (rppd in R6, MIM in the attenuator) add about 6 percent
+  either way (sat12 at the crossings, doc/crossings.md).
+- Attempt 1: attenuator top C4 from 0.55 to 0.53 pF, which lifted the low end by about
+  2 percent (see the centring note above).
+- Attempt 2 (analysis): no centring reaches 15 mV at both ends while the spread exceeds
+  170 mV. That needs a reference for the loop that does not follow U_T, a change to the
+  regulator's architecture that the design review has not seen.
+- Open, listed in signoff/pending as amp_margin.
+
+## Bench: ready32 at the fast corners
+
+- Figure: in the sign-off run of commit 8e53097, ready32 read 182.7 mV at ff_cold and no
+  figure at ff_hot, where READY was taken as rising 1.6 ns into the run, before the
+  envelope's first cycle. ss_cold read 163.3 mV, ss_hot 262.8 mV and tt 221.8 mV.
+- Cause: at ff_cold AMPOK rose at 171.6 mV, as at ss_cold (R19). The ff_hot case is not
+  analysed yet; READY reads VDD/2 at the operating point, and the post script takes the
+  first crossing.
+- Open with R19, listed under the row ready_amplitude_full_q_32m.
