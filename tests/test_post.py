@@ -40,20 +40,6 @@ def test_sleep_current_sign():
     assert figures["i_sleep_na"] == pytest.approx(-10, rel=1e-3)
 
 
-def test_wake_without_ready_fails():
-    data = wake_data()
-    data["v(ready)"] = np.zeros_like(data["time"])
-    with pytest.raises(measure.MeasureError):
-        post.wake(data, 32)
-
-
-def test_wake_without_enable_fails():
-    data = wake_data()
-    data["v(en)"] = np.zeros_like(data["time"])
-    with pytest.raises(measure.MeasureError):
-        post.wake(data, 32)
-
-
 def ready_data(ready_at=12e-6, wake_pulse=3e-6, ampok_at=4e-6):
     """Envelope rising from 200 to 220 mV over 16 us; AMPOK high from the wake to
     wake_pulse, again from ampok_at; READY at ready_at."""
@@ -76,18 +62,17 @@ def test_ready_reads_the_envelope_at_each_event():
     assert figures["count_us"] == pytest.approx(8, abs=0.01)
 
 
-def test_ready_without_ready_fails():
-    data = ready_data()
-    data["v(ready)"] = np.zeros_like(data["time"])
+@pytest.mark.parametrize("bench, make, signal", [
+    (post.wake, wake_data, "v(ready)"),
+    (post.wake, wake_data, "v(en)"),
+    (post.ready, ready_data, "v(ready)"),
+    (post.ready, ready_data, "v(xdut.ampok)"),
+])
+def test_event_that_never_comes_fails(bench, make, signal):
+    data = make()
+    data[signal] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
-        post.ready(data, 32)
-
-
-def test_ready_before_ampok_fails():
-    data = ready_data()
-    data["v(xdut.ampok)"] = np.zeros_like(data["time"])
-    with pytest.raises(measure.MeasureError):
-        post.ready(data, 32)
+        bench(data, 32)
 
 
 def test_ready_without_the_ampok_vector_fails():
