@@ -21,7 +21,7 @@ xpackage xi xo pa pb package
 * (out). The first run finds the regulated motional current with the fast crystal; the
 * second starts the full-Q crystal at that current, because its own envelope would take
 * milliseconds to get there. The second run's operating point is found afresh (alterparam
-* and reset): started from the first run's last point it failed at ff_cold and fell back
+* and reset): started from the first run's last point, clock12 failed at ff_cold and fell back
 * to a transient operating point with the wrong amplitude.
 .param fast_r=1m full_r=1e12 fast_kick=260u full_kick=0
 rfast pa fa {fast_r}
@@ -42,7 +42,7 @@ let period = 1/32e6
 
 * REGULATED AMPLITUDE, FAST CRYSTAL
 save v(xi) i(l.xfast.lm)
-* A 50th of a period stopped with "timestep too small" at ss_cold.
+* A 50th of a period stopped clock12 with "timestep too small" at ss_cold.
 let step = period/100
 tran $&step 20u 0 $&step
 let from = 20u - 10*period
