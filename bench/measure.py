@@ -72,7 +72,7 @@ def _hysteresis_edges(t, v, low, high):
     state = None
     last_cross = None
     for k in range(1, len(v)):
-        if (v[k - 1] - middle) * (v[k] - middle) < 0 or v[k] == middle:
+        if (v[k - 1] - middle) * (v[k] - middle) < 0 or (v[k] == middle and v[k - 1] != middle):
             last_cross = t[k - 1] + (middle - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1])
         if v[k] >= high and state != 1:
             if state == 0:
@@ -89,6 +89,27 @@ def count_edges(t, v, low, high):
     """Number of rising edges that go from below low to above high."""
     rises, _ = _hysteresis_edges(t, v, low, high)
     return len(rises)
+
+
+def rising_edges(t, v, low, high):
+    """Times at which v rises through high, each after it has been at or below low.
+
+    A logic output of unknown value reads VDD/2 in these benches, at the operating point
+    or for a while after it, so an edge is timed where it reaches the high level, which an
+    unknown never does, and only once the signal has been low.
+    """
+    if not low < high:
+        raise MeasureError("the low level must lie below the high level")
+    t, v = _checked(t, v)
+    rises = []
+    armed = bool(v[0] <= low)
+    for k in range(1, len(v)):
+        if v[k] <= low:
+            armed = True
+        elif armed and v[k - 1] < high <= v[k]:
+            rises.append(t[k - 1] + (high - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+            armed = False
+    return np.array(rises)
 
 
 # ENVELOPE AND SETTLING

@@ -86,7 +86,9 @@ def wake(data, megahertz):
     supply = float(np.max(column(data, "v(vdd)")))
     gate = column(data, "v(xi)")
     output = column(data, "v(clk)")
-    ready = measure.crossings(time, column(data, "v(ready)"), 0.5 * supply)
+    # READY reads VDD/2 (unknown) at the operating point: its edge comes from below a fifth
+    # of the supply, as in ready().
+    ready = measure.rising_edges(time, column(data, "v(ready)"), 0.2 * supply, 0.8 * supply)
     if len(ready) == 0:
         raise measure.MeasureError("READY never rose")
     centres, amplitudes = measure.envelope(time, gate)
@@ -121,11 +123,13 @@ def ready(data, megahertz):
 
     AMPOK is high for a few microseconds after the wake, while the regulator's branch
     current is still zero, so the threshold is the last rise of AMPOK before READY and the
-    start is read where that first pulse ends.
+    start is read where that first pulse ends. READY is an output of the logic, which
+    reads VDD/2 (unknown) at the operating point, so its edge is the first that comes
+    from below a fifth of the supply.
     """
     time = column(data, "time")
     supply = float(np.max(column(data, "v(vdd)")))
-    rises = measure.crossings(time, column(data, "v(ready)"), 0.5 * supply)
+    rises = measure.rising_edges(time, column(data, "v(ready)"), 0.2 * supply, 0.8 * supply)
     if len(rises) == 0:
         raise measure.MeasureError("READY never rose")
     good = column(data, "v(xdut.ampok)")
@@ -137,13 +141,19 @@ def ready(data, megahertz):
     falls = falls[falls < good_rises[-1]]
     awake = falls[0] if len(falls) else time[0]
     centres, amplitudes = measure.envelope(time, column(data, "v(xi)"))
-    return {
+    figures = {
         "v1_ready_mv": 1e3 * measure.envelope_at(centres, amplitudes, rises[0]),
-        "v1_ampok_mv": 1e3 * measure.envelope_at(centres, amplitudes, good_rises[-1]),
         "v1_start_mv": 1e3 * measure.envelope_at(centres, amplitudes, max(awake, centres[0])),
         "ready_us": 1e6 * float(rises[0]),
         "count_us": 1e6 * float(rises[0] - good_rises[-1]),
     }
+    # Where the kick lies above the threshold, AMPOK rises before the first whole cycle and
+    # gives no reading of the threshold; that is printed instead.
+    if good_rises[-1] >= centres[0]:
+        figures["v1_ampok_mv"] = 1e3 * measure.envelope_at(centres, amplitudes, good_rises[-1])
+    else:
+        figures["ampok_before_first_cycle"] = 1.0
+    return figures
 
 
 BENCHES = {"settle": settle, "clock": clock, "start": start, "wake": wake, "ready": ready}

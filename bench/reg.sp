@@ -70,7 +70,10 @@ echo "att = $&att"
 alter eg6 gain=0
 alter ed6 gain=0
 alter es6 gain=0
-tran 0.4n 135u 0 0.4n
+* A 39th of the 32 MHz period, with gear. Against a step of 0.4 ns at all five corners,
+* vds6_ut, i6start_ua and ampok_mv moved by under 0.1 percent, i_sleep_na by 0.6 and
+* reg_err_pct by at most 0.4 points, at half the CPU (doc/failures.md).
+tran 0.8n 135u 0 0.8n
 let iu = i(vbank)/170
 let vds6 = v(x1.d6)-v(x1.s0)
 let ut = $keep_ut

@@ -188,7 +188,10 @@ that is listed in signoff/pending.
      - Moderate
      - Open. The attenuator top C4 went from 0.55 to 0.53 pF, which centres the amplitude
        by 2 percent. The 15 mV margin at both ends is not reached, since the amplitude
-       follows U_T by (5.49) and the passives add about 6 percent either way.
+       follows U_T by (5.49) and the passives add about 6 percent either way. A trial on
+       the schematic with R6 in rsil (+3100 ppm/K), so that I0start falls as the
+       temperature rises, cut sat12's spread from 184 to 159 mV; it needs R6 redrawn and
+       AMPOK's replica ratio reviewed before it is adopted (doc/failures.md).
      - amp and amp mismatch rows; `make mismatch` (30 samples at tt, doc/mismatch.md)
    * - R24
      - In the 32 MHz range the open bottom plates of C1B and C2B sat at VDD through weak

@@ -136,6 +136,17 @@ def test_count_edges_with_hysteresis():
     assert measure.count_edges(t, glitch, 0.3, 0.9) == 11
 
 
+def test_rising_edges_start_only_from_below_the_low_level():
+    t = np.linspace(0, 4e-6, 4001)
+    v = np.full_like(t, 0.6)
+    v[t > 1e-6] = 0.9
+    v[t > 2e-6] = 0.0
+    v[t > 3e-6] = 1.2
+    rises = measure.rising_edges(t, v, 0.24, 0.96)
+    assert len(rises) == 1
+    assert rises[0] == pytest.approx(3e-6, abs=2e-9)
+
+
 def test_missed_edges_clean_missing_and_extra():
     f = 32e6
     t, reference = sine(f, 0.3, cycles=40, points=400)

@@ -62,6 +62,34 @@ def test_ready_reads_the_envelope_at_each_event():
     assert figures["count_us"] == pytest.approx(8, abs=0.01)
 
 
+def test_wake_skips_the_unknown_level_at_the_operating_point():
+    data = wake_data()
+    start = data["time"] < 0.5e-6
+    data["v(ready)"][start] = 0.6 + 0.01 * data["time"][start] / 0.5e-6
+    figures = post.wake(data, 32)
+    assert figures["ready_us"] == pytest.approx(10, abs=0.01)
+    assert figures["missed_edges"] == 0
+
+
+def test_ready_skips_the_unknown_level_at_the_operating_point():
+    data = ready_data()
+    ready = data["v(ready)"]
+    start = data["time"] < 0.5e-6
+    ready[start] = 0.6 + 0.01 * data["time"][start] / 0.5e-6
+    ready[(data["time"] >= 0.5e-6) & (data["time"] < 0.6e-6)] = 0.7
+    figures = post.ready(data, 32)
+    assert figures["ready_us"] == pytest.approx(12, abs=0.01)
+    assert figures["v1_ready_mv"] == pytest.approx(215, abs=0.3)
+
+
+def test_ready_with_ampok_before_the_first_cycle():
+    data = ready_data(wake_pulse=0.01e-6, ampok_at=0.01e-6)
+    figures = post.ready(data, 32)
+    assert figures["ampok_before_first_cycle"] == 1
+    assert "v1_ampok_mv" not in figures
+    assert figures["v1_ready_mv"] == pytest.approx(215, abs=0.3)
+
+
 @pytest.mark.parametrize("bench, make, signal", [
     (post.wake, wake_data, "v(ready)"),
     (post.wake, wake_data, "v(en)"),

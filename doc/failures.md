@@ -303,6 +303,32 @@ and corner.
   benches are part of that figure.
 - The rest is the loop's own settling and the locked corners and samples, so the budget
   stays in signoff/pending with that figure.
+- Attempt 4, solver settings again with the node shunts in place (ngspice on copies of
+  the settle32 deck at tt, then signoff sim of whole benches into build/, 2026-12-25).
+  At tt, settle32 took 364 CPU seconds at a truncation tolerance of 1 and a 100th of a
+  period (144 thousand points, 25 thousand rejected); 230 s at a tolerance of 7, 145 s at
+  7 with a 50th of a period, and it stopped with "timestep too small" at 7 with a 30th.
+  A tolerance of 2, or reltol 2e-3, took 17 percent fewer points; itl4 and newtrunc
+  changed nothing. Without the clock gate and its buffer load it took 211 s, but those
+  are part of what the supply-current row measures. Where the runs finished, the
+  figures stayed within 0.3 percent of amplitude and 0.1 point of settling.
+  Over the 23 runs of settle12 a tolerance of 7 stopped 10 runs at a 50th of a period
+  (on xclkext a and b, the regulator's sub and s0, AMPOK, en_ana_b) and one at a 100th
+  (ff_hot sample 4, on sub while AMPOK rose; with a tolerance of 1 the same sample runs
+  and the start-up detector stays high, so the circuit does nothing wrong there);
+  settle32 at 7 with a 50th stopped ss_cold sample 6. A sign-off run that loses a run
+  fails, so the tolerance stays at 1. Kept: the reg bench at 0.8 ns in place of 0.4 ns
+  (gear, no clock edges): at the five corners vds6_ut, i6start_ua and ampok_mv moved by
+  under 0.1 percent, i_sleep_na by 0.6 percent and reg_err_pct by at most 0.4 points
+  (15.56 to 15.95 at ss_hot), at half the CPU. Not kept: sat12 and sat32 at a 50th of a period, where
+  the steady-amplitude search moved by 3.2 percent at ss_cold (209.2 to 202.5 mV) and
+  its power error rose to 0.09 of its 0.1 limit.
+- Analysis: the loop's ringing, which sets settle32's length, comes from the regulator.
+  In a settle32 run at tt with its inner nodes saved, VG and the M8 gate fall from 380 to
+  260 mV by 10.5 us and return to 273 mV by 21 us, four to five microseconds behind the
+  envelope, which peaks at 307 mV near 6 us and dips to 281 mV near 16.5 us. A faster
+  or more damped loop would let the settle and clock benches run shorter; that is a
+  change to the regulator and its layout, not to the bench.
 
 ## Logic: READY below the amplitude window with the full-Q crystal
 
@@ -363,6 +389,18 @@ and corner.
 - Attempt 2 (analysis): no centring reaches 15 mV at both ends while the spread exceeds
   170 mV. That needs a reference for the loop that does not follow U_T, a change to the
   regulator's architecture that the design review has not seen.
+- Attempt 3, R6 of a resistor with a steep temperature coefficient: rsil (+3100 ppm/K,
+  against +170 for rppd) of the same resistance at 27 C, so that I0start falls with
+  temperature against U_T and the regulated point moves down the regulator's curve when
+  hot. sat12 on the schematic (signoff sim on a copy of the netlists, tt, ss_cold,
+  ff_hot): today 280.3, 203.5 and 387.9 mV, a spread of 184.3 mV; R6 and its replica
+  R6R in rsil 282.0, 217.2 and 381.5 mV (164.3 mV); R6 alone in rsil 282.6, 220.3 and
+  379.0 mV (158.7 mV). rn12 rose from 10.7 to 12.4 at ss_cold and fell from 14.1 to
+  13.1 at ff_hot; the hot slow corner, where rn is least, was not run. Not adopted yet:
+  R6 becomes 2.3 mm of 0.5 um rsil to be drawn in the regulator's layout; R6 and R6R are
+  then no longer one material, so AMPOK's ratio gains a temperature slope to be
+  reviewed; the benches' copies of R6 (rn12, rn32, regramp) change with it; and the
+  nominal ends lie only 5 to 6 mV beyond the 15 mV margins before mismatch.
 - Open, listed in signoff/pending as amp_margin.
 
 ## Bench: ready32 at the fast corners
@@ -370,7 +408,19 @@ and corner.
 - Figure: in the sign-off run of commit 8e53097, ready32 read 182.7 mV at ff_cold and no
   figure at ff_hot, where READY was taken as rising 1.6 ns into the run, before the
   envelope's first cycle. ss_cold read 163.3 mV, ss_hot 262.8 mV and tt 221.8 mV.
-- Cause: at ff_cold AMPOK rose at 171.6 mV, as at ss_cold (R19). The ff_hot case is not
-  analysed yet; READY reads VDD/2 at the operating point, and the post script takes the
-  first crossing.
-- Open with R19, listed under the row ready_amplitude_full_q_32m.
+- Cause: at ff_cold AMPOK rose at 171.6 mV, as at ss_cold (R19). At ff_hot READY was 0 V
+  at the operating point and then read VDD/2, the bridge's level for an unknown, from
+  2 ns until it rose at 9.35 us; the post script took the step to VDD/2 as the edge.
+  The kick there lies above the AMPOK threshold, so AMPOK rose before the first cycle.
+- Fix: post.ready and post.wake time READY where it reaches 0.8 VDD after having been
+  below 0.2 VDD (measure.rising_edges), and ready prints ampok_before_first_cycle in
+  place of a threshold reading when AMPOK rises before the first whole cycle. On that
+  run's waveform ff_hot reads 281.9 mV at READY (tests in tests/test_post.py and
+  tests/test_measure.py); the other corners read as before.
+- The unknown READY at ff_hot is the gate enable's flop: its clear from AMPOK is an
+  asynchronous edge in the RTL, and Icarus starts AMPOK low with no edge, so the flop
+  stays unknown until its first clock. A flop with an asynchronous clear, as synthesis
+  maps this one, is held clear by the level while AMPOK is low at the operating point;
+  that has not been simulated at gate level. Left to the logic bench's reset test
+  (logic_reset), which is not built yet.
+- R19 stays open, listed under the row ready_amplitude_full_q_32m.
