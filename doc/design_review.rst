@@ -147,7 +147,8 @@ that is listed in signoff/pending.
      - Open. A comparator threshold high enough (MCB near 1.0 um) sits within 3 percent
        of the regulated point at ss_cold, where AMPOK could then stay low for ever. The
        regulated amplitude at ss_cold must rise first (R23), then MCB goes near 1.1 to
-       1.2 um.
+       1.2 um. A 4096-cycle count with MCB 1.2 um read 209.8 mV at READY at ss_cold,
+       but delays READY by 128 us and needs a bench the budget cannot hold yet.
      - ready32, full-Q crystal kicked just below the threshold (own row
        ready_amplitude_full_q_32m, in signoff/pending)
    * - R20
@@ -190,8 +191,9 @@ that is listed in signoff/pending.
        by 2 percent. The 15 mV margin at both ends is not reached, since the amplitude
        follows U_T by (5.49) and the passives add about 6 percent either way. A trial on
        the schematic with R6 in rsil (+3100 ppm/K), so that I0start falls as the
-       temperature rises, cut sat12's spread from 184 to 159 mV; it needs R6 redrawn and
-       AMPOK's replica ratio reviewed before it is adopted (doc/failures.md).
+       temperature rises, cut sat12's spread from 185 to 159 mV and sat32's from 167 to
+       150 mV, every corner 20 mV inside the window before mismatch; it needs R6 redrawn
+       and AMPOK's replica ratio reviewed before it is adopted (doc/failures.md).
      - amp and amp mismatch rows; `make mismatch` (30 samples at tt, doc/mismatch.md)
    * - R24
      - In the 32 MHz range the open bottom plates of C1B and C2B sat at VDD through weak

@@ -28,12 +28,13 @@ through the kit's clock gate once the amplitude is good.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/xosc.toml`, called by .ci/run on a
-clean clone of commit 8e53097 on 2026-12-24. The core and the regulator are simulated
-from their extracted layouts (capacitance only, fingers merged), and the mirror bank, the
-extractor, the logic and the kit's cells from their schematics, so signoff marks each row
-"on the schematic". Rows not met, and parts not built yet, are in signoff/pending, which
-CI prints. The table is that run's spec/table.md; Worst is the figure nearest its limit
-over the corners and samples that the row covers.
+clean clone of commit e9f9317 on 2026-12-25, on two cores (`time taskset -c 0,1 bash
+.ci/run`). The core and the regulator are simulated from their extracted layouts
+(capacitance only, fingers merged), and the mirror bank, the extractor, the logic and the
+kit's cells from their schematics, so signoff marks each row "on the schematic". Rows not
+met, and parts not built yet, are in signoff/pending, which CI prints. The table is that
+run's spec/table.md; Worst is the figure nearest its limit over the corners and samples
+that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,8 +69,8 @@ over the corners and samples that the row covers.
 | M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 50 | 309.37 | mV | ss_hot | 309.37 | 572.64 | met on the schematic |
 | M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 100 | 283.93 | mV | ff_hot | 283.93 | 375.96 | met on the schematic |
 | M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 50 | 118.03 | mV | ss_hot | 118.03 | 493.69 | met on the schematic |
-| Minimum V_DS of the sensing transistor M6 over the cycle, in U_T | at least 5 | 7.0281 |  | ss_cold | 7.0281 | 11.162 | met |
-| Regulator I0(V1) against the weak-inversion curve of the regulator | at most 5 | 18.748 | % | ff_hot | 5.7481 | 18.748 | missed |
+| Minimum V_DS of the sensing transistor M6 over the cycle, in U_T | at least 5 | 7.0245 |  | ss_cold | 7.0245 | 11.16 | met |
+| Regulator I0(V1) against the weak-inversion curve of the regulator | at most 5 | 18.84 | % | ff_hot | 5.6836 | 18.84 | missed |
 | I0 after a 1 ms supply ramp with no crystal, over I0start from the regulator's design values | at least 0.8 | 0.96801 |  | ss_hot | 0.96801 | 1.1014 | met on the schematic |
 | Gate amplitude over the clock window against the corner's regulated amplitude, 12 MHz range | at most 5 | 2.4685 | % | ff_cold | 1.9216 | 2.4685 | met on the schematic |
 | Gate amplitude over the clock window against the corner's regulated amplitude, 32 MHz range | at most 5 | 2.9317 | % | ff_cold | 2.3474 | 2.9317 | met on the schematic |
@@ -82,7 +83,7 @@ over the corners and samples that the row covers.
 | Latched range after power-up with EN tied high and RANGE high | at least 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic |
 | Gate amplitude when READY rises, wake from sleep, 32 MHz range | at least 200 | 290.63 | mV | tt | 290.63 | 290.63 | met on the schematic |
 | Supply current in sleep, from the transient before EN rises | at most 100 | 14.231 | nA | tt | 14.231 | 14.231 | met on the schematic |
-| Gate amplitude when READY rises, full-Q crystal started below the AMPOK threshold, 32 MHz range | at least 200 |  | mV |  |  |  | not measured |
+| Gate amplitude when READY rises, full-Q crystal started below the AMPOK threshold, 32 MHz range | at least 200 | 163.35 | mV | ss_cold | 163.35 | 281.86 | missed on the schematic |
 | Supply current asleep, 12 MHz range | at most 100 | 14.231 | nA | tt temp=27 | 14.231 | 14.231 | met on the schematic |
 | Supply current asleep, 32 MHz range | at most 100 | 10.092 | nA | tt temp=27 | 10.092 | 10.092 | met on the schematic |
 | Supply current asleep at 105 C, 12 MHz range | at most 300 | 190.96 | nA | tt temp=105 | 190.96 | 190.96 | met on the schematic |
@@ -92,7 +93,8 @@ over the corners and samples that the row covers.
 | Extractor input conductance on XI, below a tenth of the lossless G_mcrit of 0.11 mS (12 MHz) | at most 11 | 3.2579 | uS | ff_cold | 2.2506 | 3.2579 | met on the schematic |
 
 The regulated amplitude lies between 203 mV (ss_cold, mismatch) and 392 mV (ff_hot, mismatch), met
-but not 15 mV inside the window (doc/failures.md). With 30 mismatch samples at tt both
+but not 15 mV inside the window (doc/failures.md; an R6 of rsil, tried on the schematic,
+narrows the spread and is not drawn yet). With 30 mismatch samples at tt both
 ranges lie within 278 to 294 mV at three sigma (doc/mismatch.md). The crossings of the
 short benches are in doc/crossings.md. The clock rows add back the trapezoidal rule's
 (omega h)^2/12, printed as trap_ppm.
@@ -100,31 +102,30 @@ short benches are in doc/crossings.md. The clock rows add back the trapezoidal r
 ### CPU per bench
 
 Read by doc/cpu_per_bench.py from the files of the same run, as the time from each deck
-to its last log. The run had the machine's 8 cores, and time(1) gave 399 user
-minutes for the whole of .ci/run and 52 minutes of wall time. The run on two cores
-(`time taskset -c 0,1 bash .ci/run`) was not made: at this CPU total it would take about
-half the user minutes, above the 100 minutes that the plan allows, and the budget is open
-in signoff/pending (doc/failures.md).
+to its last log; with two runs at a time on two cores, that is each run's CPU time. time(1)
+gave 355 user minutes for the whole of .ci/run and 179 minutes of wall time, against the
+200 CPU minutes and 100 minutes on two cores that the plan allows: the budget is open in
+signoff/pending (doc/failures.md).
 
 | Bench | Runs | Minutes a run, longest | Minutes in all |
 |---|---|---|---|
-| clkext | 5 | 1.3 | 6.0 |
-| clock12 | 5 | 2.8 | 13.1 |
-| clock32 | 5 | 8.0 | 35.5 |
-| ready32 | 5 | 2.7 | 12.3 |
-| reg | 5 | 7.1 | 31.6 |
-| regramp | 5 | 0.1 | 0.5 |
-| rn12 | 5 | 0.1 | 0.2 |
-| rn32 | 5 | 0.1 | 0.3 |
-| sat12 | 5 | 3.8 | 13.2 |
-| sat32 | 5 | 6.2 | 22.9 |
-| settle12 | 23 | 4.0 | 75.4 |
-| settle32 | 23 | 7.9 | 136.1 |
-| sleep | 2 | 0.1 | 0.2 |
-| start12 | 3 | 6.1 | 17.7 |
-| start32 | 3 | 9.2 | 24.5 |
-| wake32 | 1 | 9.4 | 9.4 |
-| all | 105 | | 399 |
+| clkext | 5 | 1.2 | 5.4 |
+| clock12 | 5 | 2.6 | 12.7 |
+| clock32 | 5 | 7.2 | 32.7 |
+| ready32 | 5 | 2.6 | 11.9 |
+| reg | 5 | 3.9 | 16.7 |
+| regramp | 5 | 0.1 | 0.3 |
+| rn12 | 5 | 0.1 | 0.1 |
+| rn32 | 5 | 0.1 | 0.2 |
+| sat12 | 5 | 3.2 | 11.6 |
+| sat32 | 5 | 5.2 | 20.7 |
+| settle12 | 23 | 3.0 | 61.9 |
+| settle32 | 23 | 7.3 | 134.9 |
+| sleep | 2 | 0.1 | 0.1 |
+| start12 | 3 | 5.3 | 15.2 |
+| start32 | 3 | 8.0 | 22.7 |
+| wake32 | 1 | 7.8 | 7.8 |
+| all | 105 | | 355 |
 
 ## Layout
 

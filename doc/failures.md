@@ -323,12 +323,31 @@ and corner.
   (15.56 to 15.95 at ss_hot), at half the CPU. Not kept: sat12 and sat32 at a 50th of a period, where
   the steady-amplitude search moved by 3.2 percent at ss_cold (209.2 to 202.5 mV) and
   its power error rose to 0.09 of its 0.1 limit.
-- Analysis: the loop's ringing, which sets settle32's length, comes from the regulator.
-  In a settle32 run at tt with its inner nodes saved, VG and the M8 gate fall from 380 to
-  260 mV by 10.5 us and return to 273 mV by 21 us, four to five microseconds behind the
-  envelope, which peaks at 307 mV near 6 us and dips to 281 mV near 16.5 us. A faster
-  or more damped loop would let the settle and clock benches run shorter; that is a
-  change to the regulator and its layout, not to the bench.
+- Result after attempt 4: the whole .ci/run on a clean clone of commit e9f9317, run as
+  `time taskset -c 0,1 bash .ci/run`, took 355 user minutes and 179 minutes of wall time
+  on two cores; settle32 134.9, settle12 61.9 and clock32 32.7 minutes, reg 16.7 against
+  31.6 before (README table). The budget stays in signoff/pending with that figure.
+- Analysis: what rings. In a settle32 run at tt with inner nodes saved (trtol 7, which
+  ran there), the envelope peaks at 307 mV near 6 us and dips to 281 mV near 16.5 us;
+  VG and the M8 gate fall from 380 to 260 mV by 10.5 us and return to 273 mV by 21 us,
+  and XI's DC level falls from 258 to 54 mV by 8 us and comes back to about 75 mV by
+  17 us. With CVG, the capacitor on VG behind the 1.9 Mohm level shift RLS, cut to a
+  quarter or to 2 x 2 um, the envelope moved by under 2 mV at each 2 us point, and with
+  the core's pseudo-resistors four times wider (0.3 to 1.2 um) by under 3 mV. CS0 at a
+  quarter raised the envelope by about 2 percent and C6 at a quarter (part of the
+  attenuator's return) lowered it by 8 percent, and both rang as before: a 6 to 8
+  percent overshoot and a dip some 8 us later. So neither VG's filter, XI's bias through
+  the pseudo-resistors, S0 nor N7 is the loop's second state (ngspice on copies of the
+  extracted netlists, tt). The regulator alone, driven by a sine stepped by 50 mV (reg
+  bench at tt), settles its current with a time constant near 1.5 us and a tail of a
+  few microseconds. Near regulation the envelope's loop gain is about 7/tau_env
+  (tau_env = 2 L_m / R_m = 12.4 us for the fast 32 MHz crystal, with I0 moving 100
+  percent for 10 percent of V1 and |R_n| as I0^0.7); a regulator lag of 3 to 4 us then
+  gives a period near 17 us and a damping ratio near 0.3, as seen. So the likely second
+  state is that tail, the regulator's self-biased loop settling slowly near the top of
+  its curve, which no single capacitor above sets. Not confirmed by a run. A better
+  damped loop would let the settle and clock benches run shorter; that is a change to
+  the circuit and its layout, not to the bench.
 
 ## Logic: READY below the amplitude window with the full-Q crystal
 
@@ -349,8 +368,19 @@ and corner.
 - Attempt 2 (analysis): a count of 4096 cycles (128 us at 32 MHz, 341 us at 12 MHz) with
   MCB near 1.2 um would let the envelope climb past 200 mV, at about 45 CPU minutes a
   corner for a bench that shows it. Not tried.
-- Open: the regulated amplitude at ss_cold must rise to about 215 mV first (R23), so
-  that a threshold near 0.93 of it clears 200 mV. The row stays in signoff/pending.
+- Attempt 3: a count of 4096 cycles with MCB 1.2/16 um, simulated at ss_cold only
+  (ngspice on a copy of the ready32 deck of the sign-off run of 8e53097, the extracted
+  regulator's MCB narrowed, xosc_ctrl with a 12-bit counter, the full-Q crystal kicked
+  at 0.85 of the regulated motional current, 2026-12-25). AMPOK rose at 190.1 mV, 0.90
+  of the 210.6 mV regulated there, and READY rose 128.1 us later at 162.3 us with V1 at
+  209.8 mV: the row is met at that corner. The envelope climbed from 174 to 198 mV in
+  the first 60 us and to 209.7 mV by 160 us. Not adopted: the other corners were not
+  run, READY comes 128 us later at 32 MHz and 341 us later at 12 MHz, and a bench that
+  shows it runs 160 us of the full-Q crystal with the logic, about 35 CPU minutes a
+  corner on this machine, which the sign-off budget cannot hold today.
+- Open: the regulated amplitude at ss_cold must rise to about 215 mV (R23), so that a
+  threshold near 0.93 of it clears 200 mV with the 256-cycle count, or the budget must
+  hold the longer bench of attempt 3. The row stays in signoff/pending.
 
 ## Bench: two co-simulated logic blocks in one ngspice run
 
@@ -390,17 +420,32 @@ and corner.
   170 mV. That needs a reference for the loop that does not follow U_T, a change to the
   regulator's architecture that the design review has not seen.
 - Attempt 3, R6 of a resistor with a steep temperature coefficient: rsil (+3100 ppm/K,
-  against +170 for rppd) of the same resistance at 27 C, so that I0start falls with
+  against +170 for rppd), four units of 570 um at 0.5 um (30.7 kohm at 27 C against
+  31.7 kohm, so I0start is 3 percent higher at tt), so that I0start falls with
   temperature against U_T and the regulated point moves down the regulator's curve when
-  hot. sat12 on the schematic (signoff sim on a copy of the netlists, tt, ss_cold,
-  ff_hot): today 280.3, 203.5 and 387.9 mV, a spread of 184.3 mV; R6 and its replica
-  R6R in rsil 282.0, 217.2 and 381.5 mV (164.3 mV); R6 alone in rsil 282.6, 220.3 and
-  379.0 mV (158.7 mV). rn12 rose from 10.7 to 12.4 at ss_cold and fell from 14.1 to
-  13.1 at ff_hot; the hot slow corner, where rn is least, was not run. Not adopted yet:
-  R6 becomes 2.3 mm of 0.5 um rsil to be drawn in the regulator's layout; R6 and R6R are
-  then no longer one material, so AMPOK's ratio gains a temperature slope to be
-  reviewed; the benches' copies of R6 (rn12, rn32, regramp) change with it; and the
-  nominal ends lie only 5 to 6 mV beyond the 15 mV margins before mismatch.
+  hot. sat12 and sat32 on the schematic, no mismatch (signoff sim on copies of the
+  netlists into build/, all five corners, 2026-12-25):
+
+  | Corner | sat12 today | sat12, R6 rsil | sat32 today | sat32, R6 rsil | rn32 today | rn32, R6 rsil |
+  |---|---|---|---|---|---|---|
+  | tt | 280.8 | 282.6 | 280.4 | 290.4 | 10.27 | 10.42 |
+  | ss_cold | 203.8 | 220.3 | 216.1 | 224.2 | 9.41 | 10.50 |
+  | ss_hot | 327.4 | 306.3 | 340.6 | 321.9 | 8.46 | 7.67 |
+  | ff_cold | 236.9 | 252.5 | 236.3 | 249.8 | 11.46 | 12.57 |
+  | ff_hot | 388.8 | 379.0 | 382.7 | 374.2 | 10.93 | 10.38 |
+
+  Amplitudes in mV. The spread falls from 185.0 to 158.7 mV at 12 MHz and from 166.6 to
+  150.0 mV at 32 MHz, and every corner lies at least 20 mV inside the window before
+  mismatch; rn at its worst corner (ss_hot) falls from 9.79 to 8.53 (12 MHz) and from
+  8.46 to 7.67 (32 MHz). With R6 and its replica R6R both in rsil the spread at 12 MHz
+  was 164.3 mV against 184.3 today (tt, ss_cold and ff_hot only, both with sat12 at a
+  50th of a period). Not adopted yet: R6 becomes 2356 um of 0.5 um rsil
+  for 31.7 kohm at 27 C (from an operating point of both resistors at tt), and the
+  kit's rsil PCell draws straight stripes only, with no bends, so the layout needs about
+  80 stripes of 30 um in series, each with its contacts, and the schematic the same
+  units; R6 and R6R are then no longer one material, so AMPOK's ratio gains a
+  temperature slope to be reviewed; the benches' copies of R6 (rn12, rn32, regramp) change with it; and the design review has not seen
+  it. It is the next step for this row.
 - Open, listed in signoff/pending as amp_margin.
 
 ## Bench: ready32 at the fast corners
