@@ -81,14 +81,18 @@ def start(data, megahertz):
     }
 
 
+def ready_rises(time, data, supply):
+    """READY's rising edges. READY reads VDD/2 (unknown) at the operating point, so an edge
+    counts only from below a fifth of the supply and is timed at four fifths."""
+    return measure.rising_edges(time, column(data, "v(ready)"), 0.2 * supply, 0.8 * supply)
+
+
 def wake(data, megahertz):
     time = column(data, "time")
     supply = float(np.max(column(data, "v(vdd)")))
     gate = column(data, "v(xi)")
     output = column(data, "v(clk)")
-    # READY reads VDD/2 (unknown) at the operating point: its edge comes from below a fifth
-    # of the supply, as in ready().
-    ready = measure.rising_edges(time, column(data, "v(ready)"), 0.2 * supply, 0.8 * supply)
+    ready = ready_rises(time, data, supply)
     if len(ready) == 0:
         raise measure.MeasureError("READY never rose")
     centres, amplitudes = measure.envelope(time, gate)
@@ -123,13 +127,11 @@ def ready(data, megahertz):
 
     AMPOK is high for a few microseconds after the wake, while the regulator's branch
     current is still zero, so the threshold is the last rise of AMPOK before READY and the
-    start is read where that first pulse ends. READY is an output of the logic, which
-    reads VDD/2 (unknown) at the operating point, so its edge is the first that comes
-    from below a fifth of the supply.
+    start is read where that first pulse ends. READY's edge is taken by ready_rises.
     """
     time = column(data, "time")
     supply = float(np.max(column(data, "v(vdd)")))
-    rises = measure.rising_edges(time, column(data, "v(ready)"), 0.2 * supply, 0.8 * supply)
+    rises = ready_rises(time, data, supply)
     if len(rises) == 0:
         raise measure.MeasureError("READY never rose")
     good = column(data, "v(xdut.ampok)")
