@@ -99,6 +99,21 @@ def _number(value):
     return f"{value:.10g}"
 
 
+# The core with its bias and clock loads, as the core and comparison decks hold it
+CORE_BLOCKS = """* I0 is read through vi0, between the mirror's output and the core's drain.
+xmirror vbp xo_mirror iclk rq rqb vdd 0 xosc_mirror
+vi0 xo_mirror xo 0
+xcore xi xo rq rqb en enb vdd 0 xosc_core
+xclkext xi iclk en enb clk_raw vdd 0 xosc_clkext
+cclk clk_raw 0 10f
+xw_iclk iclk 0 cparasitic c=15f
+xw_xi xi 0 cparasitic c=40f
+xw_xo xo 0 cparasitic c=40f"""
+
+PACKAGE = """xpackage xi xo pa pb package
+c0 pa pb 2p"""
+
+
 # CORE
 
 def _core_circuit(megahertz, header, netlist, crystal, m9, branch, extra=""):
@@ -114,20 +129,11 @@ ibranch vbp 0 dc {branch}
 xw_vbp vbp 0 cparasitic c=30f
 
 * BLOCKS
-* I0 is read through vi0, between the mirror's output and the core's drain.
-xmirror vbp xo_mirror iclk rq rqb vdd 0 xosc_mirror
-vi0 xo_mirror xo 0
-xcore xi xo rq rqb en enb vdd 0 xosc_core
-xclkext xi iclk en enb clk_raw vdd 0 xosc_clkext
-cclk clk_raw 0 10f
-xw_iclk iclk 0 cparasitic c=15f
-xw_xi xi 0 cparasitic c=40f
-xw_xo xo 0 cparasitic c=40f
+{CORE_BLOCKS}
 {extra}
 * PACKAGE, C0 AND TEST CURRENT
 * The motional branch is replaced by a 1 A AC current into pa.
-xpackage xi xo pa pb package
-c0 pa pb 2p
+{PACKAGE}
 iac pb pa dc 0 ac 1
 
 .options rshunt=1e12"""
@@ -288,21 +294,13 @@ def comparison_deck(megahertz, header, netlist, crystal, motional_current, name)
 
 * BLOCKS
 xreg xi en enb vbp ampok sur vdd 0 xosc_reg
-xmirror vbp xo_mirror iclk rq rqb vdd 0 xosc_mirror
-vi0 xo_mirror xo 0
-xcore xi xo rq rqb en enb vdd 0 xosc_core
-xclkext xi iclk en enb clk_raw vdd 0 xosc_clkext
-cclk clk_raw 0 10f
 xw_vbp vbp 0 cparasitic c=30f
-xw_iclk iclk 0 cparasitic c=15f
-xw_xi xi 0 cparasitic c=40f
-xw_xo xo 0 cparasitic c=40f
+{CORE_BLOCKS}
 
 * PACKAGE, C0 AND MOTIONAL CURRENT
 * The crystal's motional branch is a sine current between the package pins, raised over
 * the first microsecond; C0 stays.
-xpackage xi xo pa pb package
-c0 pa pb 2p
+{PACKAGE}
 bim pb pa i = {_number(motional_current)}*min(time/1u, 1)*sin(2*3.141592653589793*{_number(frequency)}*time)
 
 {NODESET} v(xi)=0.3 v(xo)=0.7
