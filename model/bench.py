@@ -82,21 +82,18 @@ def model(megahertz, core, regulator, ampok_current):
     crystal = core.crystal
     figures = {}
 
+    # The search starts at zero amplitude, since a weak core can regulate below the
+    # regulator's first step.
     amplitudes = regulator.amplitude
-    regulated = oscillator.crossing(regulator.current, core.sustaining_current, amplitudes[1], amplitudes[-1])
+    if not regulator.start_current < core.bias_current[-1]:
+        raise oscillator.ModelError(f"the core sweep ends at {1e6 * core.bias_current[-1]:.4g} uA, below the "
+                                    f"regulator's start current of {1e6 * regulator.start_current:.4g} uA")
+    regulated = oscillator.crossing(regulator.current, core.needed_current, amplitudes[0], amplitudes[-1])
     current = regulator.current(regulated)
 
     rate = oscillator.envelope_rate(core, regulator)
     start_rate = rate(START)
     startup = oscillator.time_between(rate, START, SETTLED * regulated)
-
-    threshold = regulator.amplitude_at(ampok_current)
-    if not threshold < regulated:
-        raise oscillator.ModelError(f"AMPOK rises at {1e3 * threshold:.4g} mV, above the regulated "
-                                    f"{1e3 * regulated:.4g} mV, so READY never rises")
-    good = oscillator.time_between(rate, START, threshold)
-    count = READY_CYCLES / crystal.frequency
-    ready = oscillator.amplitude_after(rate, threshold, count, regulated)
 
     figures[f"tstart{megahertz}_ms"] = 1e3 * startup
     figures[f"v1_model{megahertz}_mv"] = 1e3 * regulated
@@ -104,9 +101,19 @@ def model(megahertz, core, regulator, ampok_current):
     figures[f"i0_start{megahertz}_ua"] = 1e6 * regulator.start_current
     figures[f"rn_start{megahertz}"] = core.negative_resistance(regulator.start_current, START) / crystal.r_m
     figures[f"tau_start{megahertz}_us"] = 1e6 / start_rate
+
+    # READY
+    threshold = regulator.amplitude_at(ampok_current)
     figures[f"v1_ampok{megahertz}_mv"] = 1e3 * threshold
-    figures[f"ready{megahertz}_us"] = 1e6 * (good + count)
-    figures[f"v1_ready{megahertz}_mv"] = 1e3 * ready
+    if threshold < regulated:
+        good = oscillator.time_between(rate, START, threshold)
+        count = READY_CYCLES / crystal.frequency
+        figures[f"ready{megahertz}_us"] = 1e6 * (good + count)
+        figures[f"v1_ready{megahertz}_mv"] = 1e3 * oscillator.amplitude_after(rate, threshold, count, regulated)
+    else:
+        print(f"{megahertz} MHz: AMPOK rises at {1e3 * threshold:.4g} mV, above the regulated "
+              f"{1e3 * regulated:.4g} mV, so READY never rises", file=sys.stderr)
+
     figures[f"pull{megahertz}_ppm"] = core.pulling_ppm(current, regulated)
     return regulated, current, figures
 

@@ -17,6 +17,10 @@ class ModelError(ValueError):
     """Block curves that cannot give the figure asked of them."""
 
 
+class Unsustained(ModelError):
+    """An amplitude that the core cannot sustain even at the top of its bias sweep."""
+
+
 @dataclass(frozen=True)
 class Crystal:
     frequency: float
@@ -216,10 +220,19 @@ class Core:
             return self.negative_resistance(current, amplitude) - self.crystal.r_m
 
         if margin(high) < 0:
-            raise ModelError(f"the core cannot sustain {1e3 * amplitude:.4g} mV at the largest bias")
+            raise Unsustained(f"the core cannot sustain {1e3 * amplitude:.4g} mV at the largest bias")
         if margin(low) > 0:
             raise ModelError(f"the core sustains {1e3 * amplitude:.4g} mV below the smallest bias")
         return brentq(margin, low, high, xtol=1e-12, rtol=1e-9)
+
+    def needed_current(self, amplitude):
+        """The sustaining current, held at the top of the sweep for an amplitude that the
+        core cannot sustain even there. A regulator that never gives the top current then
+        lies below the core's curve at every such amplitude."""
+        try:
+            return self.sustaining_current(amplitude)
+        except Unsustained:
+            return float(self.bias_current[-1])
 
     def pulling_ppm(self, current, amplitude):
         """Frequency pulling by the core's reactance X at I0 and V1, -omega C_m X / 2 (3.7)."""

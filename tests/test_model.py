@@ -157,6 +157,18 @@ def test_pulling_of_a_capacitive_core():
     assert core.motional_current(30e-6, 0.28) == pytest.approx(0.28 / 700, rel=1e-9)
 
 
+def test_needed_current_stops_at_the_top_of_the_sweep():
+    # With a tenth of the gain the core needs 68 uA at small amplitude, and more than the
+    # sweep's 200 uA above about 180 mV.
+    core = linear_core(gain=1e4)
+    ratio = 2.0
+    compression = 2 * i1(ratio) / (ratio * i0(ratio))
+    assert core.needed_current(ratio * SLOPE) == pytest.approx(40 * SLOPE / (1e4 * compression), rel=1e-3)
+    with pytest.raises(oscillator.Unsustained):
+        core.sustaining_current(0.25)
+    assert core.needed_current(0.25) == pytest.approx(200e-6, rel=1e-9)
+
+
 def test_core_outside_its_bias_sweep():
     core = linear_core()
     with pytest.raises(ModelError):
@@ -188,6 +200,46 @@ def test_crossing_outside_its_bracket():
         oscillator.crossing(lambda amplitude: 1.0, lambda amplitude: 0.5, 0.1, 0.4)
     with pytest.raises(ModelError):
         oscillator.crossing(lambda amplitude: 0.5, lambda amplitude: 1.0, 0.1, 0.4)
+
+
+def test_model_of_a_core_that_regulates_below_the_first_step(capsys):
+    # The regulator gives 15 uA at rest and the core needs 13.6 uA at small amplitude, so
+    # the curves cross between the regulator's first two points. AMPOK's 10 uA lies on the
+    # regulator's curve at 167 mV, above that crossing.
+    core = linear_core()
+    amplitudes = np.array([0, 0.05, 0.1, 0.2, 0.3, 0.4])
+    regulator = oscillator.Regulator(amplitudes, 15e-6 * (1 - amplitudes / 0.5))
+    regulated, current, figures = bench.model(32, core, regulator, 10e-6)
+
+    def gap(amplitude):
+        return 15e-6 * (1 - amplitude / 0.5) - core.sustaining_current(amplitude)
+
+    assert 0 < regulated < 0.05
+    assert gap(regulated) == pytest.approx(0, abs=1e-6 * 15e-6)
+    assert current == pytest.approx(regulator.current(regulated), rel=1e-9)
+    assert figures["v1_model32_mv"] == pytest.approx(1e3 * regulated)
+    assert figures["tstart32_ms"] > 0
+    assert figures["v1_ampok32_mv"] == pytest.approx(1e3 * regulator.amplitude_at(10e-6), rel=1e-9)
+    assert "v1_ready32_mv" not in figures and "ready32_us" not in figures
+    assert "READY never rises" in capsys.readouterr().err
+
+
+def test_model_of_a_core_that_regulates_above_ampok():
+    core = linear_core()
+    amplitudes = np.linspace(0, 0.45, 10)
+    regulator = oscillator.Regulator(amplitudes, 180e-6 * (1 - amplitudes / 0.5))
+    regulated, _, figures = bench.model(32, core, regulator, 120e-6)
+    threshold = regulator.amplitude_at(120e-6)
+    assert threshold < regulated
+    assert threshold < 1e-3 * figures["v1_ready32_mv"] < regulated
+    assert figures["ready32_us"] > 1e6 * bench.READY_CYCLES / core.crystal.frequency
+
+
+def test_model_refuses_a_core_sweep_below_the_start_current():
+    amplitudes = np.linspace(0, 0.45, 10)
+    regulator = oscillator.Regulator(amplitudes, 250e-6 * (1 - amplitudes / 0.5))
+    with pytest.raises(ModelError, match="start current"):
+        bench.model(32, linear_core(), regulator, 120e-6)
 
 
 def test_regulator_curve_must_fall():

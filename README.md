@@ -176,8 +176,7 @@ I0(V1) and AMPOK's threshold. From these it takes
 - the start-up time of the full-Q crystal from 10 uV to 90 percent of that amplitude, by
   integrating dV1/dt = V1 (|R_n(I0, V1)| - R_m) / (2 L_m) with I0 on the regulator's curve,
 - V1 when READY rises, 256 cycles after the envelope reaches AMPOK's threshold,
-- the pulling from the core's reactance at the fundamental.
-
+- the pulling from the core's reactance at the fundamental,
 - a Leeson estimate of the phase noise, with the noise factor from a .noise analysis of
   the core at its regulated bias. ngspice has no periodic noise analysis, so this is an
   estimate, and it leaves out flicker noise, the regulator's noise on VBP and the cycle's
@@ -186,7 +185,10 @@ I0(V1) and AMPOK's threshold. From these it takes
 Two short closed-loop transistor runs (regulator, mirror, core, extractor and package,
 driven by the motional current at 6 percent either side of the model's amplitude) give the
 transistors' steady amplitude for the comparison rows. The start-up treats the regulator
-as settled at each amplitude. `signoff sim signoff/xosc.toml model` on 2026-12-25 (commit
+as settled at each amplitude. The regulated amplitude is searched from zero amplitude up,
+so that a weak core that regulates below the regulator's first step still gets its
+start-up time, and where AMPOK's threshold lies above the regulated amplitude the bench
+says that READY never rises and prints no READY figures. `signoff sim signoff/xosc.toml model` on 2026-12-25 (commit
 a7310f3) read start-up times of 0.43 to 0.69 ms (12 MHz) and 0.30 to 0.43 ms (32 MHz) over
 the five corners, the model 1.6 to 4.1 percent above the transistors, V1 at READY of 185.8
 and 176.6 mV at ss_cold (the R19 shortfall, in both ranges), an estimated -137.6 and
@@ -218,6 +220,22 @@ its hold have no clock, so RANGE to range_q is not timed; RANGE must be stable w
 high. Both corners use the flow's one nominal extraction. `signoff sim signoff/xosc.toml
 ctrl_flow` on 2026-12-25 read 0 violations, 5.11 ns of setup slack (slow) and 0.13 ns of
 hold slack (fast), and ctrl_bench 0 failures and 0 unknown outputs.
+
+## Planted faults
+
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project,
+rebuilds and reruns against the row named below, which must then fail.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| core_banks_grounded | the 12 MHz banks' bottom plates on VSS, in schematic and layout | rn_32m_core (xosc_core.toml) |
+| core_drain_on_xi | M1's drain risers on the XI bus in the layout | lvs (xosc_core.toml) |
+| ctrl_range_latch_awake | the range latch open whenever AMPOK dips | logic_bench |
+| mirror_bank_long | M2A, the 12 MHz bank of the mirror, at L = 20 um for 2 um | tstart_12m (model) |
+
+With mirror_bank_long the 12 MHz range starts at a tenth of its current, and the model
+reads start-up times of 3.99 ms (ff_cold) to 13.77 ms (ss_hot) against 3 ms at every
+corner (`signoff sim signoff/xosc.toml model` on a patched copy, 2026-12-25).
 
 ## Use
 

@@ -526,3 +526,31 @@ and corner.
   READY at 0 V from the operating point until it rose at 9.35 us, with V1 281.8 mV
   (signoff sim signoff/xosc.toml ready32 --corner ff_hot, 2026-12-25).
 - R19 stays open, listed under the row ready_amplitude_full_q_32m.
+
+## Model: no figure for a core that regulates below the regulator's first step
+
+- Figure: with the mirror's 12 MHz bank entered a tenth as wide (a trial of the planted
+  model fault), the model bench stopped with no figure at all (signoff sim model at tt on
+  a patched copy), so a slip that slows the full-Q start-up could not be shown by the
+  start-up row.
+- Cause: the model looked for the regulated amplitude only between the regulator's first
+  step (50 mV) and its last. With that bank the core regulates at 44.3 mV at ss_cold
+  (the fixed model on the same copy), and well above that it cannot sustain the
+  amplitude anywhere in its bias sweep, which raised an error inside the search. The regulated amplitude then fell below AMPOK's threshold,
+  and the model stopped there as well, before it printed the start-up time.
+- Fix: the search starts at zero amplitude, where the regulator gives its start current;
+  an amplitude that the core cannot sustain at the top of its sweep counts as one where
+  the regulator gives less than the core needs (the bench checks that the sweep reaches
+  above the start current); and where AMPOK's threshold lies above the regulated
+  amplitude the model says that READY never rises and leaves out the READY figures. The
+  design's own figures are unchanged (signoff sim model --corner tt), and pytest has
+  cases for each of the three.
+- With M2A entered at L = 20 um (tests/faults/mirror_bank_long.patch) the model reads
+  tstart12_ms of 6.30 at tt, 9.16 at ss_cold, 13.77 at ss_hot, 3.99 at ff_cold and 4.56
+  at ff_hot against 3 ms, with the start-up |R_n| at 1.31 to 2.20 R_m and the regulated
+  amplitude at 47 to 125 mV (signoff sim model at the five corners on a patched copy,
+  2026-12-25). The same runs read the model 13 to 46 percent above the transistors'
+  amplitude: at such low amplitudes the regulator's curve is nearly flat and meets the
+  core's at a shallow angle, so an I0 difference of a few percent moves the crossing by
+  tens of millivolts. At the design's regulated amplitudes the model stays within 1.6 to
+  4.1 percent.
