@@ -28,14 +28,15 @@ through the kit's clock gate once the amplitude is good.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/xosc.toml`, called by .ci/run on a
-clean clone of commit 8a51b38 on 2026-12-25, on two cores (`time taskset -c 0,1 bash
-.ci/run`). That commit had no model or pull bench yet, so their rows read "not measured"
-here; their figures, from `signoff sim` runs of a later commit, are under Model below. The core and the regulator are simulated from their extracted layouts
-(capacitance only, fingers merged), and the mirror bank, the extractor, the logic and the
-kit's cells from their schematics, so signoff marks each row "on the schematic". Rows not
-met, and parts not built yet, are in signoff/pending, which CI prints. The table is that
-run's spec/table.md; Worst is the figure nearest its limit over the corners and samples
-that the row covers.
+clean clone of commit b30b48a on 2026-12-25, with an empty HOME and the shared lock beside
+it, on eight cores (`/usr/bin/time -v bash .ci/run`). The core and the regulator are
+simulated from their extracted layouts (capacitance only, fingers merged), and the mirror
+bank, the extractor, the logic and the kit's cells from their schematics, so signoff marks
+each row "on the schematic". That run ended in SIGNOFF OPEN for xosc (49 of 51 spec items passed,
+the two missed ones on signoff/pending, both planted faults of the configuration caught)
+and SIGNOFF PASS for xosc_core and xosc_reg. Rows not met, and parts not built yet, are in
+signoff/pending, which CI prints. The table is that run's spec/table.md; Worst is the
+figure nearest its limit over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,11 +57,11 @@ that the row covers.
 | Clock edges missing or extra after ready, wake from sleep, 32 MHz range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gate amplitude after a supply ramp at 1.08 V and -40 C, 12 MHz range | at least 200 | 208.54 | mV | ss_cold temp=-40 vdd=1.08 | 208.54 | 240.57 | met on the schematic |
 | Gate amplitude after a supply ramp at 1.08 V and -40 C, 32 MHz range | at least 200 | 207.3 | mV | ss_cold temp=-40 vdd=1.08 | 207.3 | 228.27 | met on the schematic |
-| Start-up time, full-Q crystal, 12 MHz range (model) | at most 3 |  | ms |  |  |  | not measured |
-| Start-up time, full-Q crystal, 32 MHz range (model) | at most 2 |  | ms |  |  |  | not measured |
-| Model against transistors, regulated amplitude, 12 MHz range | at most 10 |  | % |  |  |  | not measured |
-| Model against transistors, regulated amplitude, 32 MHz range | at most 10 |  | % |  |  |  | not measured |
-| Supply-induced pulling across 1.08 to 1.32 V, stretch | at most 2 |  | ppm |  |  |  | not measured (stretch) |
+| Start-up time, full-Q crystal, 12 MHz range (model) | at most 3 | 0.68871 | ms | ss_hot | 0.43361 | 0.68871 | met on the schematic |
+| Start-up time, full-Q crystal, 32 MHz range (model) | at most 2 | 0.43088 | ms | ss_hot | 0.29964 | 0.43088 | met on the schematic |
+| Model against transistors, regulated amplitude, 12 MHz range | at most 10 | 4.7466 | % | ss_hot | 2.5959 | 4.7466 | met on the schematic |
+| Model against transistors, regulated amplitude, 32 MHz range | at most 10 | 3.3729 | % | ss_hot | 1.6218 | 3.3729 | met on the schematic |
+| Supply-induced pulling across 1.08 to 1.32 V, stretch | at most 2 | 0.16227 | ppm | ff_cold | 0.074869 | 0.16227 | met on the schematic (stretch) |
 | Control logic, self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Control logic, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Control logic, routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -103,34 +104,33 @@ short benches are in doc/crossings.md. The clock rows add back the trapezoidal r
 ### CPU per bench
 
 Read by doc/cpu_per_bench.py from the files of the same run, as the time from each deck
-to its last log; with two runs at a time on two cores, that is each run's CPU time. time(1)
-gave 313 user minutes for the whole of .ci/run and 158 minutes of wall time, against the
-200 CPU minutes and 100 minutes on two cores that the plan allows: the budget is open in
-signoff/pending (doc/failures.md). The model and pull benches, added after that run, take
-about 11 CPU minutes more over their five corners (signoff sim). That run ended in SIGNOFF
-FAIL for xosc_core: one of its two planted faults failed to build, because the kit's PCell
-library and the other fault's build deleted each other's temporary file. Each layout build
-now has a temporary folder of its own (Makefile).
+to its last log, which is each run's CPU time while every run has a core of its own. The
+command benches are not in the table: the model bench took 11.6 CPU minutes over its five
+corners and 12.3 more in the rerun of its planted fault, and the pull, logic and flow
+benches take seconds each (their cpu_s figures and logs). time(1) gave 347 user and 2
+system minutes for the whole of .ci/run and 46.5 minutes of wall time on eight cores,
+against the 200 CPU minutes that the plan allows: the budget is open in signoff/pending
+(doc/failures.md).
 
 | Bench | Runs | Minutes a run, longest | Minutes in all |
 |---|---|---|---|
-| clkext | 5 | 1.2 | 5.3 |
-| clock12 | 5 | 2.3 | 11.2 |
-| clock32 | 5 | 5.9 | 26.7 |
-| ready32 | 5 | 2.7 | 11.8 |
-| reg | 5 | 3.4 | 14.6 |
+| clkext | 5 | 1.3 | 5.8 |
+| clock12 | 5 | 2.5 | 11.8 |
+| clock32 | 5 | 6.3 | 28.5 |
+| ready32 | 5 | 2.4 | 10.8 |
+| reg | 5 | 3.5 | 14.2 |
 | regramp | 5 | 0.1 | 0.3 |
-| rn12 | 5 | 0.1 | 0.2 |
-| rn32 | 5 | 0.1 | 0.2 |
-| sat12 | 5 | 3.2 | 11.2 |
-| sat32 | 5 | 4.7 | 17.5 |
-| settle12 | 23 | 2.9 | 59.3 |
-| settle32 | 23 | 5.7 | 113.0 |
+| rn12 | 5 | 0.4 | 0.7 |
+| rn32 | 5 | 0.4 | 0.7 |
+| sat12 | 5 | 3.0 | 10.8 |
+| sat32 | 5 | 4.8 | 17.8 |
+| settle12 | 23 | 3.0 | 58.2 |
+| settle32 | 23 | 6.0 | 120.1 |
 | sleep | 2 | 0.1 | 0.1 |
-| start12 | 3 | 4.8 | 13.7 |
-| start32 | 3 | 7.2 | 20.0 |
-| wake32 | 1 | 6.9 | 6.9 |
-| all | 105 | | 312 |
+| start12 | 3 | 5.7 | 15.3 |
+| start32 | 3 | 7.6 | 21.3 |
+| wake32 | 1 | 7.7 | 7.7 |
+| all | 105 | | 324 |
 
 ## Layout
 
@@ -188,17 +188,21 @@ transistors' steady amplitude for the comparison rows. The start-up treats the r
 as settled at each amplitude. The regulated amplitude is searched from zero amplitude up,
 so that a weak core that regulates below the regulator's first step still gets its
 start-up time, and where AMPOK's threshold lies above the regulated amplitude the bench
-says that READY never rises and prints no READY figures. `signoff sim signoff/xosc.toml model` on 2026-12-25 (commit
-a7310f3) read start-up times of 0.43 to 0.69 ms (12 MHz) and 0.30 to 0.43 ms (32 MHz) over
-the five corners, the model 1.6 to 4.1 percent above the transistors, V1 at READY of 185.8
-and 176.6 mV at ss_cold (the R19 shortfall, in both ranges), an estimated -137.6 and
--140.5 dBc/Hz at 100 kHz at tt, and 11 CPU minutes for the five corners.
+says that READY never rises and prints no READY figures.
+
+The sign-off run of b30b48a (Results above) read start-up times of 0.43 to 0.69 ms
+(12 MHz) and 0.30 to 0.43 ms (32 MHz) over the five corners, the model 1.6 to 4.7 percent
+above the transistors, V1 at READY of 185.8 and 176.5 mV at ss_cold (the R19 shortfall, in
+both ranges), an estimated -137.6 and -140.5 dBc/Hz at 100 kHz at tt, and 11.6 CPU
+minutes for the five corners. Where a slip leaves the regulated amplitude near 100 mV, as
+the planted fault below does, the regulator's and the core's curves meet at a shallow
+angle and the model reads 13 to 46 percent above the transistors (doc/failures.md).
 
 The pull bench (model/pull.py) finds the load capacitance that the core presents at the
 fundamental at 1.08 and 1.32 V from the same core simulations, where Re(Z) = -R_m, and
 prints the pulling between them (stretch row pull_supply). It leaves out the regulator's
-input capacitance on XI. `signoff sim signoff/xosc.toml pull` on the same day read 0.075
-to 0.162 ppm over the five corners (ff_cold worst), in 4 to 8 CPU seconds a corner.
+input capacitance on XI. The same run read 0.075 to 0.162 ppm over the five corners
+(ff_cold worst).
 
 ## Control logic
 
@@ -234,8 +238,9 @@ rebuilds and reruns against the row named below, which must then fail.
 | mirror_bank_long | M2A, the 12 MHz bank of the mirror, at L = 20 um for 2 um | tstart_12m (model) |
 
 With mirror_bank_long the 12 MHz range starts at a tenth of its current, and the model
-reads start-up times of 3.99 ms (ff_cold) to 13.77 ms (ss_hot) against 3 ms at every
-corner (`signoff sim signoff/xosc.toml model` on a patched copy, 2026-12-25).
+reads start-up times of 3.99 ms (ff_cold) to 13.77 ms (ss_hot) against 3 ms, so the row
+fails at every corner (faults check of the sign-off run of b30b48a). The other three were
+caught in the same run.
 
 ## Use
 

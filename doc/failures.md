@@ -392,6 +392,14 @@ and corner.
   bench changed against the run of e9f9317 (355 minutes), so the difference is the
   machine's load. The budget stays in signoff/pending.
 
+- Result after the planted model fault: the whole .ci/run on a clean clone of commit
+  b30b48a, run as `/usr/bin/time -v bash .ci/run` on eight cores with an empty HOME,
+  took 347 user and 2 system minutes and 46.5 minutes of wall time; settle32 120.1,
+  settle12 58.2 and clock32 28.5 minutes, the model bench 11.6 and its fault's rerun 12.3
+  (README table). The benches are those of the run of 8a51b38 with the model and pull
+  benches and the fault added, so the budget stays in signoff/pending. Damping the
+  amplitude loop, which sets the settle runs' length, is a change to the regulator.
+
 ## Layout: two PCell builds at once
 
 - Figure: the run of 8a51b38 ended in SIGNOFF FAIL for xosc_core. The planted fault
@@ -553,4 +561,5 @@ and corner.
   amplitude: at such low amplitudes the regulator's curve is nearly flat and meets the
   core's at a shallow angle, so an I0 difference of a few percent moves the crossing by
   tens of millivolts. At the design's regulated amplitudes the model stays within 1.6 to
-  4.1 percent.
+  4.7 percent (sign-off run of b30b48a), and that run's faults check read the same
+  start-up times on its own patched copy.
