@@ -34,8 +34,9 @@ build/gds/%.gds: layout/%.py
 	  status=$$?; rm -rf "$$scratch"; exit $$status
 
 # EXTRACTED NETLISTS
-# signoff extracts each drawn cell; its fingers and MIM units are then merged into the
-# schematic's devices, which cuts the devices of a transient run from about 600 to 60.
+# signoff extracts each drawn cell; its fingers are then merged into devices with ng, with the
+# fringe of the removed fingers as plain capacitors, and its MIM units into one MIM of the same
+# area and perimeter, which cuts the devices of a transient run from about 550 to 80.
 pex: $(DRAWN:%=build/pex/%.spice)
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py

@@ -14,7 +14,7 @@ vaux aux 0 {vdd}
 xdut xi xo vdd vdd clk_raw ampok sur vdd 0 xosc_analog
 xgate clk clk_raw vdd vdd 0 sg13g2_lgcp_1
 xw_clk clk 0 cparasitic c=10f
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 
 * CRYSTALS
 * Each crystal hangs from the package pin through a resistor of 1 mohm (in) or 1 Tohm

@@ -37,12 +37,20 @@ ik m1 a pwl(0 {ikick} 10p 0)
 .ends xtal32_fast
 
 * PACKAGE
-* Chip pads xi and xo, package pins pa and pb. Bond wire 1.5 nH and 0.2 ohm, pad
-* 0.4 pF, package and board 1.0 pF, 0.2 pF between the pins.
+* Chip pads xi and xo, package pins pa and pb, pad ring supply vpad. Each pad carries the
+* kit's primary protection, diodevss_2kv to ground and diodevdd_2kv to vpad, beside 0.4 pF
+* of pad metal and routing. Bond wire 1.5 nH and 0.2 ohm, package and board 1.0 pF, 0.2 pF
+* between the pins. vesdi and vesdo read the diodes' current.
 
-.subckt package xi xo pa pb
+.subckt package xi xo pa pb vpad
 cpadi xi 0 0.4p
 cpado xo 0 0.4p
+vesdi xi esdi 0
+xdni vpad esdi 0 diodevss_2kv
+xdpi vpad esdi 0 diodevdd_2kv
+vesdo xo esdo 0
+xdno vpad esdo 0 diodevss_2kv
+xdpo vpad esdo 0 diodevdd_2kv
 lbi xi bi 1.5n
 rbi bi pa 0.2
 lbo xo bo 1.5n

@@ -31,6 +31,14 @@ def last_cycles(time, cycles, frequency):
     return time >= time[-1] - cycles / frequency
 
 
+def whole_cycle_mean(time, values, start, stop):
+    """Mean of values from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(samples, points)) / (stop - start)
+
+
 # BENCHES
 
 def settle(data, megahertz):
@@ -39,10 +47,21 @@ def settle(data, megahertz):
     centres, amplitudes = measure.envelope(time, gate)
     supply = column(data, "i(vdd)")
     tail = last_cycles(time, 50, megahertz * 1e6)
+    span = time[tail][-1] - time[tail][0]
+    # The diodes' current is mostly the charging of their junctions, so it is averaged over
+    # whole cycles between rising crossings of XI, where that charge comes back to itself.
+    edges = measure.crossings(time[tail], gate[tail], float(np.mean(gate[tail])))
+    if len(edges) < 40:
+        raise measure.MeasureError(f"only {len(edges)} rising crossings of XI in the last 50 cycles")
+    pads = [whole_cycle_mean(time, column(data, f"i(v.xpackage.{name})"), edges[0], edges[-1])
+            for name in ("vesdi", "vesdo")]
+    drain = column(data, "v(xo)")
     return {
         "v1_mv": 1e3 * measure.final_value(centres, amplitudes),
         "settle_pct": measure.settle_pct(centres, amplitudes),
-        "idd_ua": -1e6 * float(np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0])),
+        "idd_ua": -1e6 * float(np.trapezoid(supply[tail], time[tail]) / span),
+        "pad_na": 1e9 * float(max(abs(current) for current in pads)),
+        "pin_low_mv": 1e3 * float(min(np.min(gate[tail]), np.min(drain[tail]))),
     }
 
 

@@ -18,7 +18,7 @@ xbuf_range range aux aux 0 sg13g2_buf_1
 
 * MACRO AND PACKAGE
 xdut xi xo en range clk ready vdd 0 xosc
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 
 * CRYSTAL
 * The kick is a share of the regulated motional current, which follows U_T as the

@@ -29,7 +29,7 @@ xw_xo xo 0 cparasitic c=40f
 cclk clk_raw 0 10f
 
 * PACKAGE AND C0, NO MOTIONAL BRANCH
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 c0 pa pb 2p
 
 * R6 COPY

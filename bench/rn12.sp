@@ -26,7 +26,7 @@ xw_xo xo 0 cparasitic c=40f
 
 * CRYSTAL PINS
 * The motional branch is replaced by a 1 A AC current into pa.
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 c0 pa pb 2p
 iac pb pa dc 0 ac 1
 
@@ -43,7 +43,7 @@ vr6 r6_top 0 dc 0.1
 * The zero-current state of the regulator is a DC solution too.
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
-+ v(xreg.su)={vdd} v(sur)={vdd} v(xi)=0.3 v(xo)=0.7
++ v(xreg.su)={vdd} v(sur)={vdd} v(xcore.xg)=0.3 v(xi)=0.7 v(xo)=0.7
 btemp tc 0 v=temper
 * The default reltol (1e-3) and 1 pS from every node to ground (rshunt, the size of gmin):
 * without them the operating point at ss_cold ends in NaN in the regulator. The AC analysis
@@ -73,6 +73,10 @@ ac lin 1 12e6 12e6
 let rn = -real(v(pa) - v(pb))
 let rn_ratio = rn/80
 echo "rn_ratio = $&rn_ratio"
+* Load capacitance: the circuit's series capacitance between the pins, C0 taken out.
+let zc = 1/(1/(v(pa)-v(pb)) - j(2*3.141592653589793*12e6*2e-12))
+let cl_pf = -1e12/(2*3.141592653589793*12e6*imag(zc))
+echo "cl_pf = $&cl_pf"
 
 * C0 SWEEP FOR THE DATASHEET
 * The same operating point with other crystals' C0, from 0.5 to 7 pF.

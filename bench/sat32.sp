@@ -30,7 +30,7 @@ cclk clk_raw 0 10f
 
 * PACKAGE, C0 AND MOTIONAL CURRENT
 * imag holds the current's peak in volts per ampere; it rises over the first microsecond.
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 c0 pa pb 2p
 vimag imag 0 dc 420e-6
 bim pb pa i = v(imag)*min(time/1u, 1)*sin(2*3.141592653589793*32e6*time)
@@ -38,7 +38,8 @@ bim pb pa i = v(imag)*min(time/1u, 1)*sin(2*3.141592653589793*32e6*time)
 * M1 AND M2 COPIES
 * The extracted core and mirror are flat and renumbered, so the saturation margins are read
 * from copies of M1 and M2 of their own size, whose terminals follow the nets of the real ones.
-eg1 g1_copy 0 xi 0 1
+* M1's gate is XG, behind CC.
+eg1 g1_copy 0 xcore.xg 0 1
 ed1 d1_copy 0 xo 0 1
 xcopy_m1 d1_copy g1_copy 0 0 sg13_lv_nmos w=72u l=0.3u ng=24 m=1 as=14.58p ad=13.68p ps=87.72u pd=81.12u
 es2 s2_copy 0 vdd 0 1
@@ -50,14 +51,13 @@ xcopy_m2b d2_copy g2b_copy s2_copy s2_copy sg13_lv_pmos w=96u l=2u ng=48 m=1 as=
 
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
-+ v(xreg.su)={vdd} v(sur)={vdd} v(xi)=0.3 v(xo)=0.7
++ v(xreg.su)={vdd} v(sur)={vdd} v(xcore.xg)=0.3 v(xi)=0.7 v(xo)=0.7
 .options reltol=1e-4
 
 .control
-* Run the transient fallback of each operating point for 200 us. Its default of 10 us
-* stops while the core's bias is still settling, and the search starts from that state.
-optran 1 1 1 100n 200u 0
-save v(xi) v(xo) v(pa) v(pb) i(vi0)
+save v(xi) v(xo) v(pa) v(pb) i(vi0) v(xcore.xg) v(xcore.gb) v(xcore.n1) v(xcore.n2)
++ v(vbp) v(xo_mirror) v(rq) v(rqb) v(en) v(enb) v(vdd) v(xmirror.g32)
++ i(v.xpackage.vesdi) i(v.xpackage.vesdo)
 + @n.xcopy_m1.nsg13_lv_nmos[vds] @n.xcopy_m1.nsg13_lv_nmos[vdss]
 + @n.xcopy_m2a.nsg13_lv_pmos[vds] @n.xcopy_m2a.nsg13_lv_pmos[vdss]
 + @n.xcopy_m2b.nsg13_lv_pmos[vds] @n.xcopy_m2b.nsg13_lv_pmos[vdss]
@@ -121,20 +121,98 @@ meas tran i0avg avg i(vi0) from=$&tcyc to=$&tend
 meas tran xohi max v(xo) from=$&tcyc to=$&tend
 meas tran xolo min v(xo) from=$&tcyc to=$&tend
 meas tran xoavg avg v(xo) from=$&tcyc to=$&tend
-meas tran xiavg avg v(xi) from=$&tcyc to=$&tend
+meas tran xgavg avg v(xcore.xg) from=$&tcyc to=$&tend
+meas tran xghi max v(xcore.xg) from=$&tcyc to=$&tend
+meas tran xglo min v(xcore.xg) from=$&tcyc to=$&tend
 let v2_mv = (xohi-xolo)/2*1000
 let vd0_mv = xoavg*1000
-let vg0_mv = xiavg*1000
+let vg0_mv = xgavg*1000
+let v1_gate_mv = (xghi-xglo)/2*1000
 let i0_ua = i0avg*1e6
 let m1_margin_mv = m1min*1000
 let m2_margin_mv = min(m2amin, m2bmin)*1000
 echo "v1_mv = $&v1_mv"
 echo "v2_mv = $&v2_mv"
+echo "v1_gate_mv = $&v1_gate_mv"
 echo "vg0_mv = $&vg0_mv"
 echo "vd0_mv = $&vd0_mv"
 echo "i0_ua = $&i0_ua"
 echo "search_err = $&search_err"
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "m2_margin_mv = $&m2_margin_mv"
+
+* PINS
+* The pad diodes' DC current over the last three cycles, against the gate's bias I0/200.
+meas tran esdi avg i(v.xpackage.vesdi) from=$&tlast to=$&tend
+meas tran esdo avg i(v.xpackage.vesdo) from=$&tlast to=$&tend
+meas tran xihi max v(xi) from=$&tcyc to=$&tend
+meas tran vddv avg v(vdd) from=$&tcyc to=$&tend
+let pad_na = abs(esdi)*1e9
+if abs(esdo) > abs(esdi)
+  let pad_na = abs(esdo)*1e9
+end
+let pad_share_pct = 100*pad_na*1e-9/(i0avg/200)
+let pin_low_mv = vlo*1000
+if xolo < vlo
+  let pin_low_mv = xolo*1000
+end
+let pin_high_margin_mv = (vddv-xihi)*1000
+if xohi > xihi
+  let pin_high_margin_mv = (vddv-xohi)*1000
+end
+
+* TERMINAL VOLTAGES
+* Gate to source, gate to drain and drain to source of every device on XI, XG, XO and the
+* bank plates, and of M2, largest over the last cycle. (a+b+abs(a-b))/2 is the larger of
+* a and b at each time point.
+let tgs = abs(v(xcore.xg))
+let tgs = (tgs+abs(v(xo))+abs(tgs-abs(v(xo))))/2
+let tgs = (tgs+abs(v(xcore.gb)-v(xo))+abs(tgs-abs(v(xcore.gb)-v(xo))))/2
+let tgs = (tgs+abs(v(rq))+abs(tgs-abs(v(rq))))/2
+let tgs = (tgs+abs(v(rq)-v(xo))+abs(tgs-abs(v(rq)-v(xo))))/2
+let tgs = (tgs+abs(v(enb)-v(xo))+abs(tgs-abs(v(enb)-v(xo))))/2
+let tgs = (tgs+abs(v(en)-v(xi))+abs(tgs-abs(v(en)-v(xi))))/2
+let tgs = (tgs+abs(v(enb))+abs(tgs-abs(v(enb))))/2
+let tgs = (tgs+abs(v(rqb))+abs(tgs-abs(v(rqb))))/2
+let tgs = (tgs+abs(v(rqb)-v(xi))+abs(tgs-abs(v(rqb)-v(xi))))/2
+let tgs = (tgs+abs(v(rqb)-v(xo))+abs(tgs-abs(v(rqb)-v(xo))))/2
+let tgs = (tgs+abs(v(vbp)-v(vdd))+abs(tgs-abs(v(vbp)-v(vdd))))/2
+let tgs = (tgs+abs(v(xmirror.g32)-v(vdd))+abs(tgs-abs(v(xmirror.g32)-v(vdd))))/2
+let tgd = abs(v(xcore.xg)-v(xo))
+let tgd = (tgd+abs(v(xcore.xg))+abs(tgd-abs(v(xcore.xg))))/2
+let tgd = (tgd+abs(v(xcore.gb)-v(xcore.xg))+abs(tgd-abs(v(xcore.gb)-v(xcore.xg))))/2
+let tgd = (tgd+abs(v(rq)-v(xcore.gb))+abs(tgd-abs(v(rq)-v(xcore.gb))))/2
+let tgd = (tgd+abs(v(enb)-v(xi))+abs(tgd-abs(v(enb)-v(xi))))/2
+let tgd = (tgd+abs(v(en)-v(xo))+abs(tgd-abs(v(en)-v(xo))))/2
+let tgd = (tgd+abs(v(rqb)-v(xcore.n1))+abs(tgd-abs(v(rqb)-v(xcore.n1))))/2
+let tgd = (tgd+abs(v(rqb)-v(xcore.n2))+abs(tgd-abs(v(rqb)-v(xcore.n2))))/2
+let tgd = (tgd+abs(v(enb)-v(xo))+abs(tgd-abs(v(enb)-v(xo))))/2
+let tgd = (tgd+abs(v(vbp)-v(xo_mirror))+abs(tgd-abs(v(vbp)-v(xo_mirror))))/2
+let tgd = (tgd+abs(v(xmirror.g32)-v(xo_mirror))+abs(tgd-abs(v(xmirror.g32)-v(xo_mirror))))/2
+let tds = abs(v(xo))
+let tds = (tds+abs(v(xcore.xg)-v(xo))+abs(tds-abs(v(xcore.xg)-v(xo))))/2
+let tds = (tds+abs(v(xcore.gb))+abs(tds-abs(v(xcore.gb))))/2
+let tds = (tds+abs(v(xcore.gb)-v(xo))+abs(tds-abs(v(xcore.gb)-v(xo))))/2
+let tds = (tds+abs(v(xcore.xg))+abs(tds-abs(v(xcore.xg))))/2
+let tds = (tds+abs(v(xi)-v(xo))+abs(tds-abs(v(xi)-v(xo))))/2
+let tds = (tds+abs(v(xi))+abs(tds-abs(v(xi))))/2
+let tds = (tds+abs(v(xcore.n1))+abs(tds-abs(v(xcore.n1))))/2
+let tds = (tds+abs(v(xcore.n1)-v(xi))+abs(tds-abs(v(xcore.n1)-v(xi))))/2
+let tds = (tds+abs(v(xcore.n2))+abs(tds-abs(v(xcore.n2))))/2
+let tds = (tds+abs(v(xcore.n2)-v(xo))+abs(tds-abs(v(xcore.n2)-v(xo))))/2
+let tds = (tds+abs(v(vdd)-v(xo_mirror))+abs(tds-abs(v(vdd)-v(xo_mirror))))/2
+meas tran tgsmax max tgs from=$&tcyc to=$&tend
+meas tran tgdmax max tgd from=$&tcyc to=$&tend
+meas tran tdsmax max tds from=$&tcyc to=$&tend
+let vgs_max_mv = tgsmax*1000
+let vgd_max_mv = tgdmax*1000
+let vds_max_mv = tdsmax*1000
+echo "pad_na = $&pad_na"
+echo "pad_share_pct = $&pad_share_pct"
+echo "pin_low_mv = $&pin_low_mv"
+echo "pin_high_margin_mv = $&pin_high_margin_mv"
+echo "vgs_max_mv = $&vgs_max_mv"
+echo "vgd_max_mv = $&vgd_max_mv"
+echo "vds_max_mv = $&vds_max_mv"
 .endc
 .end

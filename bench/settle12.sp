@@ -15,7 +15,7 @@ vaux aux 0 {vdd}
 xdut xi xo vdd 0 clk_raw ampok sur vdd 0 xosc_analog
 xgate clk clk_raw vdd vdd 0 sg13g2_lgcp_1
 xw_clk clk 0 cparasitic c=10f
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 * 160 uA starts the gate at about 70 percent of its regulated amplitude (221 uA at tt,
 * sat12), so the run is the amplitude loop's answer to a step. The same kick lies above
 * the regulated amplitude at the cold corners, where the envelope then falls with a time
@@ -26,7 +26,7 @@ xcrystal pa pb xtal12_fast ikick=160u
 xload clk_out clk aux 0 sg13g2_buf_2
 cload clk_out 0 5f
 
-.save v(xi) i(vdd)
+.save v(xi) v(xo) i(vdd) i(v.xpackage.vesdi) i(v.xpackage.vesdo)
 .tran {1/12e6/100} 28u 0 {1/12e6/100}
 
 .control
@@ -34,6 +34,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage all
-wrdata wave.txt v(xi) i(vdd)
+wrdata wave.txt v(xi) v(xo) i(vdd) i(v.xpackage.vesdi) i(v.xpackage.vesdo)
 .endc
 .end

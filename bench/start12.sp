@@ -12,7 +12,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 * MACRO, PACKAGE AND CRYSTAL
 * EN is tied to the ramping supply, so the macro powers up enabled, and RANGE is low.
 xdut xi xo vdd 0 clk ready vdd 0 xosc
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 xcrystal pa pb xtal12_fast ikick=2u
 
 * CLOCK LOAD

@@ -12,7 +12,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 * MACRO, PACKAGE AND CRYSTAL
 * EN and RANGE are tied to the ramping supply, so the macro powers up enabled.
 xdut xi xo vdd vdd clk ready vdd 0 xosc
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 xcrystal pa pb xtal32_fast ikick=2u
 
 * CLOCK LOAD

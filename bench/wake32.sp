@@ -24,7 +24,7 @@ xbuf_range range range_in aux 0 sg13g2_buf_1
 
 * MACRO, PACKAGE AND CRYSTAL
 xdut xi xo en range clk ready vdd 0 xosc
-xpackage xi xo pa pb package
+xpackage xi xo pa pb vdd package
 xcrystal pa pb xtal32_fast
 
 * CLOCK LOAD

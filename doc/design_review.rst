@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan. They worked concrete cases by hand with the equations of Vittoz, *Low-Power
 Crystal and MEMS Oscillators*, and reported faults with their failing cases. A second
-reading of the plan and the specification added R18, and a review of the first full
-sign-off run added R19 to R25. The plan carries every fix. The last
+reading of the plan and the specification added R18, a review of the first full
+sign-off run added R19 to R25, and a reading of the drawn core and regulator with the pins
+loaded as a pad and package load them added R26 to R30. The plan carries every fix. The last
 column names the bench or test that covers each finding; rows marked *to come* name work
 that is listed in signoff/pending.
 
@@ -221,3 +222,53 @@ that is listed in signoff/pending.
      - The schematics are the sources, edited in xschem with the reason for each size
        beside its device, and the writers are removed.
      - make netlist
+   * - R26
+     - M1's gate was the pin XI, and the replica M8 on it rectified the gate's DC downwards as
+       the amplitude grew: at ff_hot XI swung to -0.54 V. With the kit's pad diodes in the
+       benches, sat12 at ff_hot read M1's margin as -116.8 mV, the diode to VSS carrying
+       the troughs.
+     - Serious
+     - Every bench's package carries diodevss_2kv and diodevdd_2kv beside the pad's 0.4 pF.
+       M1's gate is an internal net XG behind CC (14 MIM units) with its bias network, and
+       a long transmission pair holds XI at the drain DC. The diodes carry at most 0.4
+       percent of I0/200 (sat12 at ss_cold, signoff sim on the drawn core).
+     - sat12, sat32 every corner (own rows pad_share_*, pin_low_*, pin_high_*); settle12,
+       settle32 with mismatch (own rows pad_current_*_mismatch); doc/failures.md
+   * - R27
+     - In the 12 MHz range M3B was off with its gate at VDD while its drain swung to
+       -0.58 V (1.90 V across the oxide), and the open plates N1 and N2 were pulled towards
+       VSS by the off leakage of M10 and M12.
+     - Serious
+     - M5A and M5B put M3B's gate at XO when it is off. M11 and M13 are 1/0.5 um and tie
+       the open plates to XI and XO, which carry the same DC. The largest terminal voltage
+       of the devices on XI, XG, XO and the plates is 1378 mV (sat12 at ff_hot).
+     - sat12, sat32 every corner (own rows vgs_max_*, vgd_max_*, vds_max_*, 1.6 V)
+   * - R28
+     - No bench looked above f0. With the old core and bare pads a mode near 2.6 GHz grew
+       at ff_cold in the 32 MHz range, and with the AC-coupled gate one still grew there for
+       C0 of 4 pF and more.
+     - Serious
+     - RS (rppd, 481 ohm at tt) in series with CC damps the package resonance and costs
+       under a degree of gate phase at f0. Every mode decays at every corner from C0 0.5 to
+       7 pF in both ranges, and rn_ratio is unchanged to 1 percent.
+     - pins12, pins32 every corner, extracted core (own rows pins_growth_*, pins_kick_*,
+       pins_poles_*, pins_guard_*); datasheet C0 table from doc/esr_table.py
+   * - R29
+     - The planted core fault core_banks_grounded failed rn_32m_core at ss_hot alone, by
+       7 percent, so any later gain there would let it pass.
+     - Moderate
+     - The fault is judged by an own row on the load capacitance between the pins in the
+       32 MHz range, 2.3 to 3.5 pF, which the 12 MHz banks move by about 1.7 pF at every
+       corner.
+     - signoff/xosc_core.toml, own row cl_32m_core; faults check
+   * - R30
+     - merge_fingers.py merged units and fingers into one device with ng=N, which keeps one
+       finger's outer fringe (the kit's cfrw scales with 1/ng): M6's gate read 8 fF low and
+       the attenuator 0.83 percent high.
+     - Moderate
+     - The merge adds the fringe of the N-1 removed fingers as plain capacitors (it is
+       bias-independent in PSP), and MIM units merge into one MIM of equal area and
+       perimeter, whose mismatch then scales as N separate units do. Merged and unmerged
+       regulators agree on both figures to six digits at tt.
+     - tests/test_merge_fingers.py (ngspice cases on the attenuator, M6's gate, and the
+       core's input and feedback capacitance)

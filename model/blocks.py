@@ -55,11 +55,12 @@ def transfer(path):
 
 def core_sweep(log_text):
     """Rows of the core sweep up to where I0 stops rising: branch current, I0, V_D0, then
-    Re(Z), Im(Z) and |V(XI)| at the pins."""
+    Re(Z), Im(Z) and |V(XI)| at the pins, and the share of XI's swing that reaches M1's gate."""
     count = len(decks.BRANCH_CURRENTS)
     bias = tagged_rows(log_text, "bias", 4, count)
     impedance = tagged_rows(log_text, "impedance", 4, count)
-    if not (np.allclose(bias[:, 0], decks.BRANCH_CURRENTS) and np.allclose(impedance[:, 0], decks.BRANCH_CURRENTS)):
+    coupling = tagged_rows(log_text, "coupling", 2, count)
+    if not all(np.allclose(rows[:, 0], decks.BRANCH_CURRENTS) for rows in (bias, impedance, coupling)):
         raise SimulationError("the core sweep's branch currents are not those of the deck")
     current = bias[:, 1]
 
@@ -69,12 +70,12 @@ def core_sweep(log_text):
     used = count if len(rising) == 0 else int(rising[0]) + 1
     if used < MIN_CORE_POINTS:
         raise SimulationError(f"I0 stops rising after {used} points of the core sweep")
-    return np.column_stack([bias[:used, :3], impedance[:used, 1:]])
+    return np.column_stack([bias[:used, :3], impedance[:used, 1:], coupling[:used, 1:]])
 
 
 def core(crystal, log_text, m1):
-    _, current, drain, resistance, reactance, gain = core_sweep(log_text).T
-    return oscillator.Core(crystal, current, -resistance, reactance, gain, drain, m1)
+    _, current, drain, resistance, reactance, gain, coupling = core_sweep(log_text).T
+    return oscillator.Core(crystal, current, -resistance, reactance, gain, drain, m1, coupling)
 
 
 def branch_current(log_text, current):
@@ -100,7 +101,7 @@ def noise(log_text, current):
 
 def steady_load(crystal, log_text):
     """Reactance at the pins at steady amplitude, and the load capacitance beside C0."""
-    _, _, _, resistance, reactance, _ = core_sweep(log_text).T
+    _, _, _, resistance, reactance, _, _ = core_sweep(log_text).T
 
     # |R_n| rises with G_m until the drain load takes over, so only its rising part is read.
     falling = np.nonzero(np.diff(-resistance) <= 0)[0]

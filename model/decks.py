@@ -49,15 +49,23 @@ def _subcircuit(text, cell):
 
 def device_copies(text, cell, nodes, model):
     """Parameters of each device of cell on the given four nodes, so that a deck can copy a
-    device that extraction renumbers."""
+    device that extraction renumbers. Extraction may name drain and source either way round;
+    such a device is copied with its drain and source junctions put back."""
     wanted = [node.lower() for node in nodes]
+    swapped = [wanted[2], wanted[1], wanted[0], wanted[3]]
     found = []
     for line in _subcircuit(text, cell):
         words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x"):
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() != model:
             continue
-        if [word.lower() for word in words[1:5]] == wanted and words[5].lower() == model:
+        terminals = [word.lower() for word in words[1:5]]
+        if terminals == wanted:
             found.append(" ".join(words[5:]))
+        elif terminals == swapped:
+            turned = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+            params = [turned.get(word.split("=", 1)[0].lower(), word.split("=", 1)[0]) + "=" + word.split("=", 1)[1]
+                      if "=" in word else word for word in words[6:]]
+            found.append(" ".join([words[5]] + params))
     if not found:
         raise NetlistError(f"no {model} on {' '.join(nodes)} in {cell}")
     return found
@@ -68,7 +76,7 @@ def copy_lines(devices, name, terminals):
 
 
 def m1_devices(netlist):
-    return device_copies(netlist, "xosc_core", ["XO", "XI", "VSS", "VSS"], "sg13_lv_nmos")
+    return device_copies(netlist, "xosc_core", ["XO", "XG", "VSS", "VSS"], "sg13_lv_nmos")
 
 
 def m9_devices(netlist):
@@ -110,7 +118,7 @@ xw_iclk iclk 0 cparasitic c=15f
 xw_xi xi 0 cparasitic c=40f
 xw_xo xo 0 cparasitic c=40f"""
 
-PACKAGE = """xpackage xi xo pa pb package
+PACKAGE = """xpackage xi xo pa pb vdd package
 c0 pa pb 2p"""
 
 
@@ -160,6 +168,9 @@ foreach branch {sweep}
   let zi = imag(z)
   let zg = mag(v(xi))
   echo "impedance $branch $&zr $&zi $&zg"
+  * M1's gate XG takes the pin's swing through RS and CC.
+  let kg = mag(v(xcore.xg))/mag(v(xi))
+  echo "coupling $branch $&kg"
 end
 .endc
 .end

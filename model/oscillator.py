@@ -162,16 +162,21 @@ class Core:
     The small-signal sweep gives the impedance at the crystal pins against I0 with every load
     of the core. At an amplitude V1 the core is taken as the small-signal point whose G_m
     equals M1's G_m(1) at that I0 and V1, as (4.55) reads: only M1's transconductance is made
-    nonlinear. Its |R_n| = -Re(Z), reactance and gate gain are read there.
+    nonlinear. Its |R_n| = -Re(Z), reactance and gate gain are read there. V1 is the pin's
+    amplitude, and M1's gate sees the coupling's share of it.
     """
 
-    def __init__(self, crystal, bias_current, resistance, reactance, gate_gain, drain_voltage, transfer):
+    def __init__(self, crystal, bias_current, resistance, reactance, gate_gain, drain_voltage, transfer,
+                 coupling=None):
         self.crystal = crystal
         self.bias_current = _increasing(bias_current, "core bias currents")
         arrays = [np.asarray(values, dtype=float) for values in (resistance, reactance, gate_gain, drain_voltage)]
         if any(values.shape != self.bias_current.shape or not np.all(np.isfinite(values)) for values in arrays):
             raise ModelError("the core sweep has columns of unequal length or a value that is not a number")
         self.resistance, self.reactance, self.gate_gain, self.drain_voltage = arrays
+        self.coupling = np.ones_like(self.bias_current) if coupling is None else np.asarray(coupling, dtype=float)
+        if self.coupling.shape != self.bias_current.shape or not np.all((self.coupling > 0) & (self.coupling <= 1.01)):
+            raise ModelError("the gate coupling is missing a point or lies outside 0 to 1")
         self.transfer = transfer
         self.transconductance_ss = _increasing(
             [fundamental_transconductance(transfer, current, 0, drain)
@@ -190,7 +195,8 @@ class Core:
         return float(np.interp(current, self.bias_current, self.drain_voltage))
 
     def transconductance(self, current, amplitude):
-        return fundamental_transconductance(self.transfer, current, amplitude, self.drain_at(current))
+        share = float(np.interp(current, self.bias_current, self.coupling))
+        return fundamental_transconductance(self.transfer, current, share * amplitude, self.drain_at(current))
 
     def _at(self, name, current, amplitude):
         """A small-signal quantity of the core at the point whose G_m equals G_m(1)."""

@@ -496,6 +496,7 @@ def core_log(lines=None):
         current = 50 * branch
         rows.append(f"bias {branch:g} {current:.6e} 0.6 0.25")
         rows.append(f"impedance {branch:g} {-1e5 * current / SLOPE:.6e} -1000 700")
+        rows.append(f"coupling {branch:g} 1")
     return "\n".join(rows if lines is None else lines(rows)) + "\n"
 
 
@@ -510,9 +511,24 @@ def test_core_run_with_a_missing_line():
         blocks.core(oscillator.CRYSTALS[32], core_log(lambda rows: rows[:-1]), exponential_transfer())
 
 
+def test_core_run_without_the_gate_coupling():
+    with pytest.raises(SimulationError):
+        blocks.core(oscillator.CRYSTALS[32], core_log(lambda rows: [row for row in rows if not row.startswith("coupling")]),
+                    exponential_transfer())
+
+
+def test_gate_coupling_scales_the_describing_function():
+    full = blocks.core(oscillator.CRYSTALS[32], core_log(), exponential_transfer())
+    def halve(rows):
+        return [row.rsplit(" ", 1)[0] + " 0.5" if row.startswith("coupling") else row for row in rows]
+
+    half = blocks.core(oscillator.CRYSTALS[32], core_log(halve), exponential_transfer())
+    assert half.transconductance(20e-6, 0.2) == pytest.approx(full.transconductance(20e-6, 0.1), rel=1e-9)
+
+
 def test_core_run_with_a_garbled_value():
     def garble(rows):
-        rows[4] = rows[4].replace(" 0.6 ", " 0.6.1 ")
+        rows[3] = rows[3].replace(" 0.6 ", " 0.6.1 ")
         return rows
 
     with pytest.raises(SimulationError, match="not a number"):
@@ -596,7 +612,7 @@ def test_log_with_no_analysis():
 
 NETLIST = """* extracted
 .subckt xosc_core XI XO RQ RQB EN ENB VDD VSS
-X4m XO XI VSS VSS sg13_lv_nmos w=7.2e-05
+X4m XO XG VSS VSS sg13_lv_nmos w=7.2e-05
 + ng=24 l=0.3u
 X5m XI VSS cap_cmim l=15.9u w=15.9u m=6
 .ends
@@ -610,6 +626,11 @@ def test_device_copy_joins_continuation_lines():
     assert decks.m1_devices(NETLIST) == ["sg13_lv_nmos w=7.2e-05 ng=24 l=0.3u"]
     assert decks.copy_lines(decks.m1_devices(NETLIST), "xcopy_m1", "d g 0 0") == \
         "xcopy_m1_1 d g 0 0 sg13_lv_nmos w=7.2e-05 ng=24 l=0.3u"
+
+
+def test_device_copy_puts_a_swapped_drain_back():
+    netlist = NETLIST.replace("X4m XO XG VSS VSS sg13_lv_nmos w=7.2e-05", "X4m VSS XG XO VSS sg13_lv_nmos w=7.2e-05 ad=1p as=2p pd=3u ps=4u")
+    assert decks.m1_devices(netlist) == ["sg13_lv_nmos w=7.2e-05 as=1p ad=2p ps=3u pd=4u ng=24 l=0.3u"]
 
 
 def test_device_copy_stays_inside_its_cell():
@@ -646,8 +667,9 @@ for branch in BRANCHES:
     current = 50 * branch
     rows.append(f"bias {{branch:g}} {{current:.6e}} 0.6 0.25")
     rows.append(f"impedance {{branch:g}} {{-1e7 * current:.6e}} {{reactance:.9e}} 700")
+    rows.append(f"coupling {{branch:g}} 1")
 if mode == "garbled" and supply > 1.2:
-    rows[5] = rows[5].replace("0.6", "0.6.2")
+    rows[4] = rows[4].replace("0.6", "0.6.2")
 if mode == "missing" and megahertz == 32:
     rows = rows[:-3]
 if mode == "error":

@@ -108,3 +108,21 @@ def test_ready_without_the_ampok_vector_fails():
     del data["v(xdut.ampok)"]
     with pytest.raises(measure.MeasureError):
         post.ready(data, 32)
+
+
+def settle_data(leak=2e-9, junction=52e-15, stop=20.37e-6):
+    """A settled 12 MHz swing on both pins; each pad's current is its junction's charging
+    current plus a DC leak, and the run ends part way through a cycle."""
+    t = np.arange(0, stop, 1 / 12e6 / 100)
+    omega = 2 * math.pi * 12e6
+    gate = 0.6 + 0.25 * np.sin(omega * t)
+    drain = 0.6 - 0.13 * np.sin(omega * t)
+    return {"time": t, "v(xi)": gate, "v(xo)": drain, "i(vdd)": np.full_like(t, -30e-6),
+            "i(v.xpackage.vesdi)": junction * 0.25 * omega * np.cos(omega * t) + leak,
+            "i(v.xpackage.vesdo)": -junction * 0.13 * omega * np.cos(omega * t)}
+
+
+def test_settle_reads_the_pads_dc_current_apart_from_their_charging():
+    figures = post.settle(settle_data(), 12)
+    assert figures["pad_na"] == pytest.approx(2, rel=0.02)
+    assert figures["pin_low_mv"] == pytest.approx(350, abs=0.5)

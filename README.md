@@ -137,15 +137,17 @@ against the 200 CPU minutes that the plan allows: the budget is open in signoff/
 The core and the regulator are drawn by KLayout scripts with the kit's PCells
 (layout/xosc_core.py, layout/xosc_reg.py). Each has a configuration of kind analog,
 signoff/xosc_core.toml and signoff/xosc_reg.toml, which runs the kit's DRC, LVS and a
-capacitance extraction and then its own row on the extracted netlist (rn_32m_core,
-start_reg). In signoff/xosc.toml every bench simulates both cells extracted, with their
-fingers and MIM units merged back into the schematic's devices by layout/merge_fingers.py;
+capacitance extraction and then its own rows on the extracted netlist (rn_32m_core,
+cl_32m_core, start_reg). In signoff/xosc.toml every bench simulates both cells extracted,
+with their fingers merged into devices with ng and the removed fingers' fringe kept as
+capacitors, and each MIM bank merged into one MIM of equal area and perimeter, by
+layout/merge_fingers.py;
 the mirror bank and the extractor are still schematics with estimated wire loads.
 layout/rules.py measures LU.b and the wide-metal spacings on both GDS as well.
 
 | Cell | Size | Contents |
 |---|---|---|
-| xosc_core | 124.5 x 150.4 um | M1 in fingers beside its replica M8, the pseudo-resistors, C1 and C2 as arrays of one MIM unit, the range switches and sleep clamps |
+| xosc_core | 124.5 x 185.2 um | M1 in fingers beside its replica M8, the pseudo-resistors and the XI hold, C1, CC and C2 as one array of the MIM unit (C2A between CC and C2B), RS under the array, the range switches and sleep clamps |
 | xosc_reg | 185.3 x 180.5 um | M6 and both halves of M8 as a common-centroid array of equal units with dummies, the cascodes beside it, R6 and its replica interleaved, the attenuator and filter MIMs, substrate ties |
 
 ![xosc_core](doc/xosc_core_layout.png) ![xosc_reg](doc/xosc_reg_layout.png)
@@ -156,7 +158,7 @@ The pictures are made by `make pictures` (doc/layout_png.py) from the GDS of the
 
 | Block | Main devices and why |
 |---|---|
-| xosc_core | M1 sg13_lv_nmos 72/0.3 um in 24 fingers, 1.9 mS at 110 uA in ss_hot for 5 R_m at 32 MHz; PMOS pseudo-resistor M3A, M3B 0.3/20 um from XO to XI and a replica diode M8 of M1 at I0/200 set the drain 0.4 to 0.5 V above the gate; C1, C2 as cap_cmim banks, C2 = 2 C1, the 12 MHz parts switched at their bottom plates, which sit at the drain DC when open |
+| xosc_core | M1 sg13_lv_nmos 72/0.3 um in 24 fingers, 1.9 mS at 110 uA in ss_hot for 5 R_m at 32 MHz; its gate XG is coupled to the pin XI by CC (14 MIM units) in series with RS (rppd, 481 ohm at tt), which damps the package resonance; PMOS pseudo-resistors M3A, M3B 0.3/20 um from XO to XG and a replica diode M8 of M1 at I0/200 set the drain 0.4 to 0.7 V above the gate; a long transmission pair M4A, M4B holds XI at the drain DC, so the pins stay clear of the pad's diodes; C1, C2 as cap_cmim banks, C2 = 2 C1, the 12 MHz parts switched at their bottom plates, which sit at the pins' DC when open |
 | xosc_mirror | M2 in 2/2 um PMOS units, 52 at 12 MHz and 100 at 32 MHz, so I0/I0start is the same in both ranges; 8 + 8 units feed the extractor |
 | xosc_reg | Vittoz regulator (5.48): M6 24/1.5 um and M8 sixteen times wider in weak inversion, R6 32.1 kohm rppd, cascodes holding V_DS6 above 5 U_T, an MIM attenuator, a replica with its own start-up (SUR high once it runs), and AMPOK from the ratio of the loop current to the replica's |
 | xosc_clkext | AC-coupled inverter (0.25 pF, 254 kohm to a replica of its trip point), starved from ICLK on both sides, long-channel devices, then an inv_2-strength buffer; clk_raw is held low in sleep |
@@ -232,8 +234,8 @@ rebuilds and reruns against the row named below, which must then fail.
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
-| core_banks_grounded | the 12 MHz banks' bottom plates on VSS, in schematic and layout | rn_32m_core (xosc_core.toml) |
-| core_drain_on_xi | M1's drain risers on the XI bus in the layout | lvs (xosc_core.toml) |
+| core_banks_grounded | the 12 MHz banks' bottom plates on VSS, in schematic and layout | cl_32m_core (xosc_core.toml) |
+| core_drain_on_xi | M1's first drain riser drawn through the XG via stack in the layout | lvs (xosc_core.toml) |
 | ctrl_range_latch_awake | the range latch open whenever AMPOK dips | logic_bench |
 | mirror_bank_long | M2A, the 12 MHz bank of the mirror, at L = 20 um for 2 um | tstart_12m (model) |
 

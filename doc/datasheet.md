@@ -16,7 +16,7 @@ signoff/pending.
 
 | Pin | Direction | Function |
 |---|---|---|
-| XI | analog | crystal, gate side (M1 gate, regulator input, extractor input) |
+| XI | analog | crystal, gate side (M1's gate through RS and CC, regulator input, extractor input); sits at the drain DC |
 | XO | analog | crystal, drain side (M1 drain, bias current I0) |
 | EN | input | high to run; low puts the macro to sleep |
 | RANGE | input | low for the 12 MHz range, high for 32 MHz; held from the first AMPOK after EN until EN falls, so it must be stable while EN is high |
@@ -36,8 +36,13 @@ signoff/pending.
 ## Crystal
 
 The macro is specified for these crystals. Each bench adds 1.5 nH and 0.2 ohm of bond wire
-and 0.4 pF of pad on each pin, 1.0 pF of package and board on each pin, and 0.2 pF between
-the pins.
+on each pin, 1.0 pF of package and board on each pin, and 0.2 pF between the pins. Each pad
+carries 0.4 pF of metal and routing and the kit's primary protection, diodevss_2kv to VSS
+and diodevdd_2kv to the pad ring's supply (the diodes of sg13g2_IOPadAnalog, without its
+clamps and secondary protection). The diodes add 52 to 55 fF to each pin at 12 and 32 MHz
+and leak below 1 pA at 105 C with the pin between 0.3 and 1.0 V, which is under the
+simulator's gmin resolution (kit's diode model at tt and ff, 27 and 105 C). XI and XO sit
+at the drain DC, about 0.4 to 0.7 V, and swing inside the rails, so the diodes stay off.
 
 | Range | f (MHz) | R_m (ohm) | C_m (fF) | C0 (pF) |
 |---|---|---|---|---|
@@ -90,6 +95,10 @@ ff_hot.
 | Phase noise at 100 kHz, estimate (dBc/Hz) | 12 MHz | | -137.6 | tt | model |
 | | 32 MHz | | -140.5 | tt | model |
 
+The gate amplitude V1 is read at XI, node 1 of the Pierce circuit across C1, which the
+regulator senses. M1's gate sits behind RS and CC and sees 98 percent of it (sat12 at tt
+on the drawn core: 278.2 mV at XG against 283.6 mV at XI).
+
 The regulated amplitude follows U_T, so it is lowest cold on slow silicon and highest hot
 on fast silicon. It is met everywhere but lies within 3 to 9 mV of the window's edges.
 With the full-Q crystal, READY can rise while the envelope is still below 200 mV at the
@@ -131,7 +140,7 @@ Five times R_m holds up to a C0 of about 4.5 pF at 12 MHz and about 3.3 pF at 32
 
 | Cell | Size |
 |---|---|
-| xosc_core | 124.5 x 150.4 um |
+| xosc_core | 124.5 x 185.2 um |
 | xosc_reg | 185.3 x 180.5 um |
 
 ![xosc_core](xosc_core_layout.png) ![xosc_reg](xosc_reg_layout.png)

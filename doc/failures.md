@@ -563,3 +563,77 @@ and corner.
   tens of millivolts. At the design's regulated amplitudes the model stays within 1.6 to
   4.7 percent (sign-off run of b30b48a), and that run's faults check read the same
   start-up times on its own patched copy.
+
+## Core: XI below VSS with the pad's diodes in place
+
+- Failure: with the kit's pad protection on the pins (diodevss_2kv and diodevdd_2kv in the
+  package model), sat12 at ff_hot read m1_margin_mv -116.8 against the 100 mV of
+  sat_m1_12m, where the benches with 0.4 pF alone had read +139.5 (signoff sim sat12 at
+  ff_hot on the drawn core of b30b48a). XI reached -0.34 to -0.51 V over the cycle, the
+  diode to ground carried the XI troughs, and XO's DC fell from 506 to 261 mV.
+- Cause: M1's gate was the pin. With the average drain current held at I0, the gate DC of
+  a grounded-source stage falls by about V1 as the amplitude grows, so at 390 mV the gate
+  swings from about +0.25 to -0.55 V whatever V_G0 is set to. A higher V_G0 or a larger
+  gate bias current moves this by tens of millivolts, where the diodes need the trough
+  above about -0.3 V.
+- Fix: M1's gate is an internal net XG, coupled to XI by CC (14 MIM units, 5.3 pF) and
+  biased as before by M3A, M3B and M8. XI is held at the drain DC by a long transmission
+  pair (M4A, M4B) with no DC current. The gate still falls below VSS when hot, but only
+  the junctions of M8 and M3 see it, and XI swings about the drain DC. In sat12 at
+  ff_hot (schematic core, signoff sim) M1's margin is 302 mV, XI and XO stay between
+  323 mV and VDD - 226 mV, and the pads' diodes carry 0.19 percent of I0/200. M1's gate
+  sees 97.7 percent of the XI amplitude.
+- A first cut held XI with one PMOS of 0.3/4 um, gate on VSS. At ss_cold the drain DC at
+  zero amplitude is 0.43 V, below that PMOS's threshold, so it carried 0.18 nA and left XI
+  0.29 V below XO (op of sat12 at ss_cold). The NMOS half, gated by EN, closes that gap.
+- M11 first tied the open plate N1 to XO through 15 kohm. N1 couples to XI through C1B, so
+  that put about 67 uS across the crystal: sat32 at ff_hot regulated at 282 mV with
+  I0 90.6 uA instead of 42 uA. M11 now ties N1 to XI, which carries the same DC.
+
+## Core: M3B's oxide and the open plates
+
+- Failure: in the 12 MHz range M3B was off with its gate at RQB = VDD (1.32 V at ff_hot)
+  while its drain on the gate net swung to -0.58 V, so |V_GD| reached 1.90 V against the
+  1.6 V that the project allows sg13_lv devices. In the 32 MHz range at ff_hot the open
+  plate N2 swung 0.003 to 0.394 V about a drain DC of 0.652 V, and N1 fell to -63 mV.
+- Cause: RQB is a rail, not the level of M3B's source. The pull-ups M11 and M13 (0.15/10
+  um) were about 10 Mohm, and the off leakage of M10 and M12 (0.14 and 0.29 uA at
+  ff_hot, op of a 40 um and an 80 um device at V_DS = 0.7 V) pulled the plates to VSS.
+- Fix: M5A and M5B drive M3B's gate GB to VSS at 32 MHz and to XO at 12 MHz, where M3B
+  is off with V_GS = 0. M11 and M13 are 1/0.5 um, about 15 kohm at ff_hot. In sat12 and
+  sat32 at ff_hot and ss_cold (schematic core) the largest |V_GS|, |V_GD| and |V_DS| of
+  the devices on XI, XG, XO and the plates, and of M2, are 1320, 1387 and 1387 mV.
+
+## Core: a mode at the package resonance
+
+- Failure: no bench looked above f0. The pins32 bench (impedance of the pins from 2 f0 to
+  10 GHz at full start-up bias, poles fitted at every peak of |Z|, and a 10 fC kick) read a
+  growing mode at 2.62 GHz on the old core with bare pads at ff_cold, +0.41 per us. With
+  the AC-coupled gate and no series loss the mode at 2.5 to 2.6 GHz decayed with the
+  specification's C0 of 2 pF (-9.5 per us at ff_cold), but grew from C0 = 4 pF at ff_cold
+  (+4.9 per us) and 5 pF at ff_hot (+2.1 per us). All on the schematic core.
+- Cause: the bond wires resonate with the pins' capacitance, and at that frequency the
+  gate branch of M1 (CC in series with about 0.12 pF of gate) still carries gain with
+  little loss, so the stage can give back more than the package loses.
+- Fix: RS, an rppd of 481 ohm at tt, in series with CC. Near 2.5 GHz it is close to the
+  gate branch's reactance, where the damping is largest (250 ohm gave -64 per us at
+  ff_cold, 480 ohm -99, 1 kohm -103, 2 kohm -87, schematic core), and at f0 it delays the
+  gate by under a degree. On the drawn core (signoff sim pins32) every mode decays by
+  -103 per us or faster at every corner from C0 0.5 to 7 pF, and rn32 reads 7.99 to 10.9.
+
+## Layout: the finger merge dropped the fringe
+
+- Failure: merge_fingers.py merged separately drawn units into one device with ng = N.
+  M6's gate read 81.3 fF against 89.3 fF in the unmerged extraction, the attenuator G6/XI
+  0.3865 against 0.3833 at tt, and the XO to XI feedback capacitance of the core 0.9 fF
+  against 14.7 fF.
+- Cause: the kit sets the outer fringe cfrw to a value over ng, so an instance carries the
+  fringe of one finger whatever its ng, where the extraction's N one-finger devices carry
+  N. MIM units merged with m = N share one mismatch draw that m does not scale.
+- A first fix kept the units apart. It reproduced the capacitance but raised the
+  regulator's device count from 57 to 305 and the reg bench's CPU time 4.4 times.
+- Fix: fingers still merge into one device with ng, and the fringe of the N - 1 removed
+  fingers comes back as two plain capacitors (bias-independent in PSP). MIM units merge
+  into one MIM of equal area and perimeter, whose area deviation the kit scales as for N
+  units. Merged and unmerged regulators agree to six digits on both figures, with the old
+  device count (pytest cases on both cells).
