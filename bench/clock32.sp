@@ -31,6 +31,9 @@ rfull pa fu {full_r}
 xfull fu pb kfull xtal32_set
 vkfull kfull 0 dc {full_kick}
 
+* XI and the gate XG hang on long pseudo-resistors, so the operating point gets a start.
+.nodeset v(xi)=0.6 v(xo)=0.6 v(xdut.xcore.xg)=0.2
+
 * CLOCK LOAD
 xload clk_out clk aux 0 sg13g2_buf_2
 cload clk_out 0 5f

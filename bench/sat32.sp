@@ -52,7 +52,7 @@ xcopy_m2b d2_copy g2b_copy s2_copy s2_copy sg13_lv_pmos w=96u l=2u ng=48 m=1 as=
 .nodeset v(vbp)={vdd-0.5} v(xreg.vbi)={vdd-0.5} v(xreg.vbr)={vdd-0.55} v(xreg.n7)=0.6 v(xreg.vg)=0.35
 + v(xreg.g6)=0.35 v(xreg.g8)=0.35 v(xreg.n7r)=0.35 v(xreg.s0)=0.2 v(xreg.vnb)=0.3 v(xreg.d6)=0.4
 + v(xreg.su)={vdd} v(sur)={vdd} v(xcore.xg)=0.3 v(xi)=0.7 v(xo)=0.7
-.options reltol=1e-4
+.options reltol=1e-3
 
 .control
 save v(xi) v(xo) v(pa) v(pb) i(vi0) v(xcore.xg) v(xcore.gb) v(xcore.n1) v(xcore.n2)

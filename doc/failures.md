@@ -637,3 +637,20 @@ and corner.
   into one MIM of equal area and perimeter, whose area deviation the kit scales as for N
   units. Merged and unmerged regulators agree to six digits on both figures, with the old
   device count (pytest cases on both cells).
+
+## Bench: operating points with XI behind long devices
+
+- Failure: with the new core the first whole run (.ci/run on a clean clone of 8c744ed) gave
+  clock12 no operating point at ff_cold in its full-Q phase ("Transient op failed,
+  timestep too small"), so duty_12m, clock_12m and clock_amp_12m had no value; sat12 at
+  ss_cold reached its operating point only through ngspice's transient fallback, which
+  left XO at 0.48 V against 0.72 V in the DC solution and M1's margin at 140 mV where the
+  settled run reads 385 mV.
+- Cause: XI and XG now hang on the long devices M4A, M4B and M3A, M3B, whose conductance
+  near zero V_DS is tiny at the cold corners, so gmin and source stepping lose them; in
+  sat12 the tolerance of 1e-4 was too tight for gmin stepping to finish.
+- Fix: the clock decks set XI, XO and XG as nodesets (0.6, 0.6, 0.2 V), and the sat decks
+  run at the default reltol of 1e-3. clock12 at ff_cold then converges by source stepping
+  and reads 713 ppm and 50.29 percent; sat12 and sat32 find every corner's operating point
+  by gmin stepping, and sat12 at tt reads 282.57 mV against 282.54 mV at 1e-4 (signoff sim
+  sat12 and sat32 at the five corners).
