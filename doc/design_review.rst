@@ -230,8 +230,9 @@ that is listed in signoff/pending.
      - Serious
      - Every bench's package carries diodevss_2kv and diodevdd_2kv beside the pad's 0.4 pF.
        M1's gate is an internal net XG behind CC (14 MIM units) with its bias network, and
-       a long transmission pair holds XI at the drain DC. The diodes carry at most 0.4
-       percent of I0/200 (sat12 at ss_cold, signoff sim on the drawn core).
+       a long transmission pair holds XI at the drain DC. The diodes carry at most 0.27
+       percent of I0/200 and the pins stay above 268 mV (sat32 at ss_hot and ff_hot, sign-off
+       run of 6ac82c6).
      - sat12, sat32 every corner (own rows pad_share_*, pin_low_*, pin_high_*); settle12,
        settle32 with mismatch (own rows pad_current_*_mismatch); doc/failures.md
    * - R27
@@ -241,7 +242,8 @@ that is listed in signoff/pending.
      - Serious
      - M5A and M5B put M3B's gate at XO when it is off. M11 and M13 are 1/0.5 um and tie
        the open plates to XI and XO, which carry the same DC. The largest terminal voltage
-       of the devices on XI, XG, XO and the plates is 1378 mV (sat12 at ff_hot).
+       of the devices on XI, XG, XO and the plates is 1382 mV (sat12 at ff_hot, sign-off run
+       of 6ac82c6).
      - sat12, sat32 every corner (own rows vgs_max_*, vgd_max_*, vds_max_*, 1.6 V)
    * - R28
      - No bench looked above f0. With the old core and bare pads a mode near 2.6 GHz grew
@@ -250,7 +252,8 @@ that is listed in signoff/pending.
      - Serious
      - RS (rppd, 481 ohm at tt) in series with CC damps the package resonance and costs
        under a degree of gate phase at f0. Every mode decays at every corner from C0 0.5 to
-       7 pF in both ranges, and rn_ratio is unchanged to 1 percent.
+       7 pF in both ranges, and rn_32m reads 8.05 at ss_hot (sign-off run of 6ac82c6); on the
+       schematic core RS moved rn_ratio by under 1.1 percent.
      - pins12, pins32 every corner, extracted core (own rows pins_growth_*, pins_kick_*,
        pins_poles_*, pins_guard_*); datasheet C0 table from doc/esr_table.py
    * - R29

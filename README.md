@@ -28,11 +28,12 @@ through the kit's clock gate once the amplitude is good.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/xosc.toml`, called by .ci/run on a
-clean clone of commit b30b48a on 2026-12-25, with an empty HOME and the shared lock beside
+clean clone of commit 6ac82c6 on 2026-12-25, with an empty HOME and the shared lock beside
 it, on eight cores (`/usr/bin/time -v bash .ci/run`). The core and the regulator are
-simulated from their extracted layouts (capacitance only, fingers merged), and the mirror
-bank, the extractor, the logic and the kit's cells from their schematics, so signoff marks
-each row "on the schematic". That run ended in SIGNOFF OPEN for xosc (49 of 51 spec items passed,
+simulated from their extracted layouts (capacitance only, fingers merged with their fringe
+kept), and the mirror bank, the extractor, the logic and the kit's cells from their
+schematics, so signoff marks each row "on the schematic". Every bench loads the pins with
+the kit's pad diodes. That run ended in SIGNOFF OPEN for xosc (71 of 73 spec items passed,
 the two missed ones on signoff/pending, both planted faults of the configuration caught)
 and SIGNOFF PASS for xosc_core and xosc_reg. Rows not met, and parts not built yet, are in
 signoff/pending, which CI prints. The table is that run's spec/table.md; Worst is the
@@ -40,97 +41,123 @@ figure nearest its limit over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Negative resistance at full start-up bias over R_m, 12 MHz range | at least 5 | 9.7125 |  | ss_hot | 9.7125 | 14.614 | met on the schematic |
-| Negative resistance at full start-up bias over R_m, 32 MHz range | at least 5 | 8.3283 |  | ss_hot | 8.3283 | 11.324 | met on the schematic |
-| Regulated gate amplitude, 12 MHz range | at least 200, at most 400 | 208.56 | mV | ss_cold | 208.56 | 388.82 | met on the schematic |
-| Regulated gate amplitude, 32 MHz range | at least 200, at most 400 | 210.66 | mV | ss_cold | 210.66 | 384.67 | met on the schematic |
-| Regulated gate amplitude with mismatch, 12 MHz range | at least 200, at most 400 | 203.1 | mV | ss_cold sample 6 | 203.1 | 391.59 | met on the schematic |
-| Regulated gate amplitude with mismatch, 32 MHz range | at least 200, at most 400 | 204.65 | mV | ss_cold sample 6 | 204.65 | 386.98 | met on the schematic |
-| Envelope deviation from its final value, 12 MHz range | at most 5 | 2.1286 | % | ff_cold | 0.30185 | 2.1286 | met on the schematic |
-| Envelope deviation from its final value, 32 MHz range | at most 5 | 4.6551 | % | ff_cold | 2.001 | 4.6551 | met on the schematic |
-| Regulated supply current, 32 MHz range | at most 150 | 51.428 | uA | tt | 51.428 | 51.428 | met on the schematic |
-| Regulated supply current, 32 MHz range, stretch | at most 60 | 51.428 | uA | tt | 51.428 | 51.428 | met on the schematic (stretch) |
-| Clock duty cycle into one standard-cell buffer, 12 MHz range | at least 45, at most 55 | 50.424 | % | ss_hot | 50.206 | 50.424 | met on the schematic |
-| Clock duty cycle into one standard-cell buffer, 32 MHz range | at least 45, at most 55 | 50.506 | % | ff_cold | 49.623 | 50.506 | met on the schematic |
-| Clock frequency above the motional frequency, 12 MHz range | at least 0, at most 2000 | 650.1 | ppm | ss_cold | 650.1 | 733.33 | met on the schematic |
-| Clock frequency above the motional frequency, 32 MHz range | at least 0, at most 2000 | 452.59 | ppm | ss_cold | 452.59 | 486.57 | met on the schematic |
+| Negative resistance at full start-up bias over R_m, 12 MHz range | at least 5 | 9.2754 |  | ss_hot | 9.2754 | 13.721 | met on the schematic |
+| Negative resistance at full start-up bias over R_m, 32 MHz range | at least 5 | 8.0529 |  | ss_hot | 8.0529 | 11.018 | met on the schematic |
+| Regulated gate amplitude, 12 MHz range | at least 200, at most 400 | 206.65 | mV | ss_cold | 206.65 | 382.94 | met on the schematic |
+| Regulated gate amplitude, 32 MHz range | at least 200, at most 400 | 209.56 | mV | ss_cold | 209.56 | 381.07 | met on the schematic |
+| Regulated gate amplitude with mismatch, 12 MHz range | at least 200, at most 400 | 200.59 | mV | ss_cold sample 6 | 200.59 | 385.89 | met on the schematic |
+| Regulated gate amplitude with mismatch, 32 MHz range | at least 200, at most 400 | 203.51 | mV | ss_cold sample 6 | 203.51 | 383.6 | met on the schematic |
+| Envelope deviation from its final value, 12 MHz range | at most 5 | 1.1114 | % | ss_hot | 0.33102 | 1.1114 | met on the schematic |
+| Envelope deviation from its final value, 32 MHz range | at most 5 | 3.7468 | % | ss_hot | 1.4126 | 3.7468 | met on the schematic |
+| Regulated supply current, 32 MHz range | at most 150 | 53.669 | uA | tt | 53.669 | 53.669 | met on the schematic |
+| Regulated supply current, 32 MHz range, stretch | at most 60 | 53.669 | uA | tt | 53.669 | 53.669 | met on the schematic (stretch) |
+| Clock duty cycle into one standard-cell buffer, 12 MHz range | at least 45, at most 55 | 50.5 | % | ss_hot | 50.214 | 50.5 | met on the schematic |
+| Clock duty cycle into one standard-cell buffer, 32 MHz range | at least 45, at most 55 | 50.525 | % | ff_cold | 49.718 | 50.525 | met on the schematic |
+| Clock frequency above the motional frequency, 12 MHz range | at least 0, at most 2000 | 644.31 | ppm | ss_cold | 644.31 | 722.6 | met on the schematic |
+| Clock frequency above the motional frequency, 32 MHz range | at least 0, at most 2000 | 443.72 | ppm | ss_cold | 443.72 | 477.51 | met on the schematic |
 | Clock edges missing or extra after ready, wake from sleep, 32 MHz range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gate amplitude after a supply ramp at 1.08 V and -40 C, 12 MHz range | at least 200 | 208.54 | mV | ss_cold temp=-40 vdd=1.08 | 208.54 | 240.57 | met on the schematic |
-| Gate amplitude after a supply ramp at 1.08 V and -40 C, 32 MHz range | at least 200 | 207.3 | mV | ss_cold temp=-40 vdd=1.08 | 207.3 | 228.27 | met on the schematic |
-| Start-up time, full-Q crystal, 12 MHz range (model) | at most 3 | 0.68871 | ms | ss_hot | 0.43361 | 0.68871 | met on the schematic |
-| Start-up time, full-Q crystal, 32 MHz range (model) | at most 2 | 0.43088 | ms | ss_hot | 0.29964 | 0.43088 | met on the schematic |
-| Model against transistors, regulated amplitude, 12 MHz range | at most 10 | 4.7466 | % | ss_hot | 2.5959 | 4.7466 | met on the schematic |
-| Model against transistors, regulated amplitude, 32 MHz range | at most 10 | 3.3729 | % | ss_hot | 1.6218 | 3.3729 | met on the schematic |
-| Supply-induced pulling across 1.08 to 1.32 V, stretch | at most 2 | 0.16227 | ppm | ff_cold | 0.074869 | 0.16227 | met on the schematic (stretch) |
+| Gate amplitude after a supply ramp at 1.08 V and -40 C, 12 MHz range | at least 200 | 205.84 | mV | ss_cold temp=-40 vdd=1.08 | 205.84 | 237.29 | met on the schematic |
+| Gate amplitude after a supply ramp at 1.08 V and -40 C, 32 MHz range | at least 200 | 207.71 | mV | ss_cold temp=-40 vdd=1.08 | 207.71 | 230.34 | met on the schematic |
+| Start-up time, full-Q crystal, 12 MHz range (model) | at most 3 | 0.71657 | ms | ss_hot | 0.45086 | 0.71657 | met on the schematic |
+| Start-up time, full-Q crystal, 32 MHz range (model) | at most 2 | 0.44459 | ms | ss_hot | 0.30568 | 0.44459 | met on the schematic |
+| Model against transistors, regulated amplitude, 12 MHz range | at most 10 | 3.1279 | % | ss_hot | 0.97477 | 3.1279 | met on the schematic |
+| Model against transistors, regulated amplitude, 32 MHz range | at most 10 | 2.9752 | % | ss_hot | 1.0974 | 2.9752 | met on the schematic |
+| Supply-induced pulling across 1.08 to 1.32 V, stretch | at most 2 | 0.50624 | ppm | ff_cold | 0.21252 | 0.50624 | met on the schematic (stretch) |
 | Control logic, self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Control logic, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Control logic, routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Control logic, worst setup slack at the slow and fast corners | at least 0 | 5.1086 | ns | tt | 5.1086 | 5.1086 | met |
 | Control logic, worst hold slack at the slow and fast corners | at least 0 | 0.1294 | ns | tt | 0.1294 | 0.1294 | met |
-| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 100 | 113.94 | mV | ss_hot | 113.94 | 294.58 | met on the schematic |
-| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 50 | 309.37 | mV | ss_hot | 309.37 | 572.64 | met on the schematic |
-| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 100 | 283.93 | mV | ff_hot | 283.93 | 375.96 | met on the schematic |
-| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 50 | 118.03 | mV | ss_hot | 118.03 | 493.69 | met on the schematic |
-| Minimum V_DS of the sensing transistor M6 over the cycle, in U_T | at least 5 | 7.0245 |  | ss_cold | 7.0245 | 11.16 | met |
-| Regulator I0(V1) against the weak-inversion curve of the regulator | at most 5 | 18.84 | % | ff_hot | 5.6836 | 18.84 | missed |
-| I0 after a 1 ms supply ramp with no crystal, over I0start from the regulator's design values | at least 0.8 | 0.96801 |  | ss_hot | 0.96801 | 1.1014 | met on the schematic |
-| Gate amplitude over the clock window against the corner's regulated amplitude, 12 MHz range | at most 5 | 2.4685 | % | ff_cold | 1.9216 | 2.4685 | met on the schematic |
-| Gate amplitude over the clock window against the corner's regulated amplitude, 32 MHz range | at most 5 | 2.9317 | % | ff_cold | 2.3474 | 2.9317 | met on the schematic |
+| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 100 | 302.71 | mV | ff_hot | 302.71 | 412.22 | met on the schematic |
+| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 12 MHz range | at least 50 | 78.792 | mV | ss_hot | 78.792 | 449.39 | met on the schematic |
+| M1 V_DS - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 100 | 307.22 | mV | ff_hot | 307.22 | 400.56 | met on the schematic |
+| M2 V_SD - V_DSAT over a cycle at the regulated amplitude, 32 MHz range | at least 50 | 79.031 | mV | ss_hot | 79.031 | 459.44 | met on the schematic |
+| Minimum V_DS of the sensing transistor M6 over the cycle, in U_T | at least 5 | 6.7994 |  | ss_cold | 6.7994 | 11.164 | met |
+| Regulator I0(V1) against the weak-inversion curve of the regulator | at most 5 | 17.817 | % | ff_hot | 4.5807 | 17.817 | missed |
+| I0 after a 1 ms supply ramp with no crystal, over I0start from the regulator's design values | at least 0.8 | 0.96803 |  | ss_hot | 0.96803 | 1.1014 | met on the schematic |
+| Gate amplitude over the clock window against the corner's regulated amplitude, 12 MHz range | at most 5 | 2.2552 | % | ff_cold | 1.8622 | 2.2552 | met on the schematic |
+| Gate amplitude over the clock window against the corner's regulated amplitude, 32 MHz range | at most 5 | 2.7245 | % | ff_cold | 2.1764 | 2.7245 | met on the schematic |
 | I0 at the rn operating point over I0start from R6 and U_T, 12 MHz range (the wrong range reads 1.9) | at least 0.9, at most 1.15 | 1.1018 |  | ff_cold | 0.97197 | 1.1018 | met on the schematic |
 | I0 at the rn operating point over I0start from R6 and U_T, 32 MHz range (the wrong range reads 0.52) | at least 0.9, at most 1.15 | 1.1014 |  | ff_cold | 0.96801 | 1.1014 | met on the schematic |
-| Power balance of the steady-amplitude search, in R_m, 12 MHz range | at most 0.1 | 0.065571 |  | tt | 0.0085437 | 0.065571 | met on the schematic |
-| Power balance of the steady-amplitude search, in R_m, 32 MHz range | at most 0.1 | 0.091762 |  | tt | 0.0034215 | 0.091762 | met on the schematic |
+| Power balance of the steady-amplitude search, in R_m, 12 MHz range | at most 0.1 | 0.036002 |  | ss_cold | 0.0030443 | 0.036002 | met on the schematic |
+| Power balance of the steady-amplitude search, in R_m, 32 MHz range | at most 0.1 | 0.090823 |  | ss_hot | 0.012016 | 0.090823 | met on the schematic |
+| DC current of the pads' protection diodes on XI and XO, the larger, against the gate's bias I0/200, at the regulated amplitude, 12 MHz range | at most 5 | 0.093204 | % | ff_cold | 0.012661 | 0.093204 | met on the schematic |
+| Lowest voltage on XI and XO over a cycle at the regulated amplitude, 12 MHz range | at least 0 | 322.17 | mV | ff_hot | 322.17 | 428.45 | met on the schematic |
+| VDD less the highest voltage on XI and XO over a cycle at the regulated amplitude, 12 MHz range | at least 0 | 73.641 | mV | ss_hot | 73.641 | 417.37 | met on the schematic |
+| Largest gate to source voltage of the devices on XI, XG, XO and the bank plates, and of M2, over a cycle at the regulated amplitude, 12 MHz range (sg13_lv limit) | at most 1600 | 1320 | mV | ff_cold | 1080 | 1320 | met on the schematic |
+| Largest gate to drain voltage of the devices on XI, XG, XO and the bank plates, and of M2, over a cycle at the regulated amplitude, 12 MHz range (sg13_lv limit) | at most 1600 | 1381.6 | mV | ff_hot | 1080.9 | 1381.6 | met on the schematic |
+| Largest drain to source voltage of the devices on XI, XG, XO and the bank plates, and of M2, over a cycle at the regulated amplitude, 12 MHz range (sg13_lv limit) | at most 1600 | 1381.6 | mV | ff_hot | 817.51 | 1381.6 | met on the schematic |
+| DC current of the pads' protection diodes at the settled amplitude, the larger pin; 3.5 nA is 5 percent of the smallest gate bias, I0/200 at 14.9 uA, 12 MHz range | at most 3.5 | 0.075975 | nA | ss_cold sample 6 | 0.006262 | 0.075975 | met on the schematic |
+| DC current of the pads' protection diodes on XI and XO, the larger, against the gate's bias I0/200, at the regulated amplitude, 32 MHz range | at most 5 | 0.26508 | % | ss_hot | 0.14464 | 0.26508 | met on the schematic |
+| Lowest voltage on XI and XO over a cycle at the regulated amplitude, 32 MHz range | at least 0 | 268.05 | mV | ff_hot | 268.05 | 422.76 | met on the schematic |
+| VDD less the highest voltage on XI and XO over a cycle at the regulated amplitude, 32 MHz range | at least 0 | 53.092 | mV | ss_hot | 53.092 | 416.91 | met on the schematic |
+| Largest gate to source voltage of the devices on XI, XG, XO and the bank plates, and of M2, over a cycle at the regulated amplitude, 32 MHz range (sg13_lv limit) | at most 1600 | 1320 | mV | ff_cold | 1080 | 1320 | met on the schematic |
+| Largest gate to drain voltage of the devices on XI, XG, XO and the bank plates, and of M2, over a cycle at the regulated amplitude, 32 MHz range (sg13_lv limit) | at most 1600 | 1347 | mV | ff_hot | 1083.9 | 1347 | met on the schematic |
+| Largest drain to source voltage of the devices on XI, XG, XO and the bank plates, and of M2, over a cycle at the regulated amplitude, 32 MHz range (sg13_lv limit) | at most 1600 | 1347 | mV | ff_hot | 841.18 | 1347 | met on the schematic |
+| DC current of the pads' protection diodes at the settled amplitude, the larger pin; 3.5 nA is 5 percent of the smallest gate bias, I0/200 at 14.9 uA, 32 MHz range | at most 3.5 | 0.053453 | nA | ff_hot sample 2 | 0.011238 | 0.053453 | met on the schematic |
+| Amplitude ratio over 100 ns of the slowest-decaying mode of the pins' impedances from 2 f0 to 10 GHz at full start-up bias, 12 MHz crystal with C0 2 pF | at most 1 | 4.5425e-31 |  | tt | 4.9434e-33 | 5.1609e-29 | met on the schematic |
+| Amplitude ratio over 100 ns of the ringing above 300 MHz after a 10 fC kick into pa, late against earlier window, 12 MHz range | at most 1 | 0.16544 |  | ss_cold | 0.06647 | 0.16544 | met on the schematic |
+| Modes that the pins bench resolved; none would leave pins_growth_12m without a figure to judge, 12 MHz range | at least 1 | 3 |  | tt | 3 | 3 | met on the schematic |
+| I0 at the pins bench's operating point over I0start from R6 and U_T, 12 MHz range | at least 0.9, at most 1.15 | 1.1018 |  | ff_cold | 0.97197 | 1.1018 | met on the schematic |
+| Amplitude ratio over 100 ns of the slowest-decaying mode of the pins' impedances from 2 f0 to 10 GHz at full start-up bias, 32 MHz crystal with C0 2 pF | at most 1 | 1.542e-05 |  | ss_hot | 1.5606e-06 | 1.542e-05 | met on the schematic |
+| Amplitude ratio over 100 ns of the ringing above 300 MHz after a 10 fC kick into pa, late against earlier window, 32 MHz range | at most 1 | 3.4981e-05 |  | ss_hot | 4.8007e-06 | 3.4981e-05 | met on the schematic |
+| Modes that the pins bench resolved; none would leave pins_growth_32m without a figure to judge, 32 MHz range | at least 1 | 4 |  | tt | 4 | 4 | met on the schematic |
+| I0 at the pins bench's operating point over I0start from R6 and U_T, 32 MHz range | at least 0.9, at most 1.15 | 1.1014 |  | ff_cold | 0.96801 | 1.1014 | met on the schematic |
 | Regulator branch current at zero amplitude; the zero-current state reads nA | at least 0.5 | 0.87631 | uA | ss_cold | 0.87631 | 1.6991 | met |
 | Latched range after power-up with EN tied high and RANGE low | at most 0 | 0 |  | tt temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
 | Latched range after power-up with EN tied high and RANGE high | at least 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic |
-| Gate amplitude when READY rises, wake from sleep, 32 MHz range | at least 200 | 290.7 | mV | tt | 290.7 | 290.7 | met on the schematic |
-| Supply current in sleep, from the transient before EN rises | at most 100 | 14.231 | nA | tt | 14.231 | 14.231 | met on the schematic |
-| Gate amplitude when READY rises, full-Q crystal started below the AMPOK threshold, 32 MHz range | at least 200 | 163.36 | mV | ss_cold | 163.36 | 281.79 | missed on the schematic |
-| Supply current asleep, 12 MHz range | at most 100 | 14.231 | nA | tt temp=27 | 14.231 | 14.231 | met on the schematic |
-| Supply current asleep, 32 MHz range | at most 100 | 10.092 | nA | tt temp=27 | 10.092 | 10.092 | met on the schematic |
-| Supply current asleep at 105 C, 12 MHz range | at most 300 | 190.96 | nA | tt temp=105 | 190.96 | 190.96 | met on the schematic |
-| Supply current asleep at 105 C, 32 MHz range | at most 300 | 185.66 | nA | tt temp=105 | 185.66 | 185.66 | met on the schematic |
+| Gate amplitude when READY rises, wake from sleep, 32 MHz range | at least 200 | 289.65 | mV | tt | 289.65 | 289.65 | met on the schematic |
+| Supply current in sleep, from the transient before EN rises | at most 100 | 14.337 | nA | tt | 14.337 | 14.337 | met on the schematic |
+| Gate amplitude when READY rises, full-Q crystal started below the AMPOK threshold, 32 MHz range | at least 200 | 158.08 | mV | ss_cold | 158.08 | 269.17 | missed on the schematic |
+| Supply current asleep, 12 MHz range | at most 100 | 14.33 | nA | tt temp=27 | 14.33 | 14.33 | met on the schematic |
+| Supply current asleep, 32 MHz range | at most 100 | 10.288 | nA | tt temp=27 | 10.288 | 10.288 | met on the schematic |
+| Supply current asleep at 105 C, 12 MHz range | at most 300 | 191.26 | nA | tt temp=105 | 191.26 | 191.26 | met on the schematic |
+| Supply current asleep at 105 C, 32 MHz range | at most 300 | 186.12 | nA | tt temp=105 | 186.12 | 186.12 | met on the schematic |
 | Extractor duty from 200 mV at the input, worst of both ranges, running and after a sleep | at least 45, at most 55 | 49.38 | % | ss_cold | 49.38 | 50.448 | met on the schematic |
 | Extractor trip point against VDD/2, worst of both ranges | at least -40, at most 40 | 26.407 | mV | ff_hot | -22.445 | 26.407 | met on the schematic |
 | Extractor input conductance on XI, below a tenth of the lossless G_mcrit of 0.11 mS (12 MHz) | at most 11 | 3.2579 | uS | ff_cold | 2.2506 | 3.2579 | met on the schematic |
 
-The regulated amplitude lies between 203 mV (ss_cold, mismatch) and 392 mV (ff_hot, mismatch), met
-but not 15 mV inside the window (doc/failures.md; an R6 of rsil, tried on the schematic,
-narrows the spread and is not drawn yet). With 30 mismatch samples at tt both
-ranges lie within 278 to 294 mV at three sigma (doc/mismatch.md). The crossings of the
-short benches are in doc/crossings.md. The clock rows add back the trapezoidal rule's
-(omega h)^2/12, printed as trap_ppm.
+The regulated amplitude lies between 200.6 mV (ss_cold, mismatch) and 385.9 mV (ff_hot,
+mismatch), met but not 15 mV inside the window (doc/failures.md; an R6 of rsil, tried on
+the schematic, narrows the spread and is not drawn yet). V1 is read at XI, across C1; M1's
+gate behind RS and CC sees 98 percent of it. With 30 mismatch samples at tt both ranges
+lay within 278 to 294 mV at three sigma before the core's gate was coupled through CC
+(doc/mismatch.md, not rerun). The crossings of the short benches are in doc/crossings.md
+(runs before this core). The clock rows add back the trapezoidal rule's (omega h)^2/12,
+printed as trap_ppm.
 
 ### CPU per bench
 
 Read by doc/cpu_per_bench.py from the files of the same run, as the time from each deck
 to its last log, which is each run's CPU time while every run has a core of its own. The
-command benches are not in the table: the model bench took 11.6 CPU minutes over its five
-corners and 12.3 more in the rerun of its planted fault, and the pull, logic and flow
+command benches are not in the table: the model bench took 11.4 CPU minutes over its five
+corners and 11.4 more in the rerun of its planted fault, and the pull, logic and flow
 benches take seconds each (their cpu_s figures and logs). time(1) gave 347 user and 2
-system minutes for the whole of .ci/run and 46.5 minutes of wall time on eight cores,
+system minutes for the whole of .ci/run and 46.2 minutes of wall time on eight cores,
 against the 200 CPU minutes that the plan allows: the budget is open in signoff/pending
 (doc/failures.md).
 
 | Bench | Runs | Minutes a run, longest | Minutes in all |
 |---|---|---|---|
-| clkext | 5 | 1.3 | 5.8 |
-| clock12 | 5 | 2.5 | 11.8 |
-| clock32 | 5 | 6.3 | 28.5 |
-| ready32 | 5 | 2.4 | 10.8 |
-| reg | 5 | 3.5 | 14.2 |
+| clkext | 5 | 1.1 | 5.0 |
+| clock12 | 5 | 2.8 | 12.5 |
+| clock32 | 5 | 6.8 | 30.9 |
+| pins12 | 5 | 0.9 | 2.6 |
+| pins32 | 5 | 1.2 | 3.7 |
+| ready32 | 5 | 2.4 | 10.7 |
+| reg | 5 | 3.2 | 13.5 |
 | regramp | 5 | 0.1 | 0.3 |
 | rn12 | 5 | 0.4 | 0.7 |
-| rn32 | 5 | 0.4 | 0.7 |
-| sat12 | 5 | 3.0 | 10.8 |
-| sat32 | 5 | 4.8 | 17.8 |
-| settle12 | 23 | 3.0 | 58.2 |
-| settle32 | 23 | 6.0 | 120.1 |
+| rn32 | 5 | 0.4 | 0.6 |
+| sat12 | 5 | 1.9 | 6.7 |
+| sat32 | 5 | 3.4 | 12.5 |
+| settle12 | 23 | 2.8 | 58.6 |
+| settle32 | 23 | 5.8 | 120.5 |
 | sleep | 2 | 0.1 | 0.1 |
-| start12 | 3 | 5.7 | 15.3 |
-| start32 | 3 | 7.6 | 21.3 |
-| wake32 | 1 | 7.7 | 7.7 |
-| all | 105 | | 324 |
+| start12 | 3 | 5.8 | 16.4 |
+| start32 | 3 | 7.4 | 21.5 |
+| wake32 | 1 | 8.3 | 8.3 |
+| all | 115 | | 325 |
 
 ## Layout
 
@@ -192,13 +219,15 @@ so that a weak core that regulates below the regulator's first step still gets i
 start-up time, and where AMPOK's threshold lies above the regulated amplitude the bench
 says that READY never rises and prints no READY figures.
 
-The sign-off run of b30b48a (Results above) read start-up times of 0.43 to 0.69 ms
-(12 MHz) and 0.30 to 0.43 ms (32 MHz) over the five corners, the model 1.6 to 4.7 percent
-above the transistors, V1 at READY of 185.8 and 176.5 mV at ss_cold (the R19 shortfall, in
-both ranges), an estimated -137.6 and -140.5 dBc/Hz at 100 kHz at tt, and 11.6 CPU
-minutes for the five corners. Where a slip leaves the regulated amplitude near 100 mV, as
-the planted fault below does, the regulator's and the core's curves meet at a shallow
-angle and the model reads 13 to 46 percent above the transistors (doc/failures.md).
+The sign-off run of 6ac82c6 (Results above) read start-up times of 0.45 to 0.72 ms
+(12 MHz) and 0.31 to 0.44 ms (32 MHz) over the five corners, the model 1.0 to 3.1 percent
+from the transistors, V1 at READY of 186.4 and 178.1 mV at ss_cold (the R19 shortfall, in
+both ranges), an estimated -136.6 and -139.5 dBc/Hz at 100 kHz at tt, and 11.4 CPU
+minutes for the five corners. The model takes M1's gate swing as the share of V1 that
+passes RS and CC, which the core sweep reads at each bias. Where a slip leaves the
+regulated amplitude near 100 mV, as the planted fault below does, the regulator's and the
+core's curves meet at a shallow angle and the model reads 13 to 46 percent above the
+transistors (doc/failures.md, runs of b30b48a).
 
 The pull bench (model/pull.py) finds the load capacitance that the core presents at the
 fundamental at 1.08 and 1.32 V from the same core simulations, where Re(Z) = -R_m, and
@@ -240,9 +269,10 @@ rebuilds and reruns against the row named below, which must then fail.
 | mirror_bank_long | M2A, the 12 MHz bank of the mirror, at L = 20 um for 2 um | tstart_12m (model) |
 
 With mirror_bank_long the 12 MHz range starts at a tenth of its current, and the model
-reads start-up times of 3.99 ms (ff_cold) to 13.77 ms (ss_hot) against 3 ms, so the row
-fails at every corner (faults check of the sign-off run of b30b48a). The other three were
-caught in the same run.
+reads start-up times of 5.26 ms (ff_cold) to 20.26 ms (ss_hot) against 3 ms, so the row
+fails at every corner (faults check of the sign-off run of 6ac82c6). With
+core_banks_grounded the load capacitance in the 32 MHz range reads 4.65 to 5.56 pF against
+3.5 pF at every corner. The other two were caught in the same runs.
 
 ## Use
 

@@ -618,8 +618,9 @@ and corner.
 - Fix: RS, an rppd of 481 ohm at tt, in series with CC. Near 2.5 GHz it is close to the
   gate branch's reactance, where the damping is largest (250 ohm gave -64 per us at
   ff_cold, 480 ohm -99, 1 kohm -103, 2 kohm -87, schematic core), and at f0 it delays the
-  gate by under a degree. On the drawn core (signoff sim pins32) every mode decays by
-  -103 per us or faster at every corner from C0 0.5 to 7 pF, and rn32 reads 7.99 to 10.9.
+  gate by under a degree. On the drawn core every mode decays at every corner from C0 0.5
+  to 7 pF, by -103 per us or faster at 32 MHz, and rn32 reads 8.05 to 11.0 (sign-off run
+  of 6ac82c6).
 
 ## Layout: the finger merge dropped the fringe
 
