@@ -26,7 +26,7 @@ C {lab_pin.sym} 620 -370 0 1 {name=l5 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 580 -400 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -430 0 1 {name=l7 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 620 -400 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {long PMOS pseudo-resistor run saturated: carries the replica current into XG, V_D0 = V_SG, 0.40 to 0.52 V at the regulated amplitude (sat12). L = 20u, not 10u, lifts V_D0 by about 25 mV so M1 keeps 100 mV at 12 MHz when hot} 690 -430 0 0 0.2 0.2 {}
+T {long PMOS pseudo-resistor run saturated: carries the replica current into XG, V_D0 = V_SG, 0.59 to 0.67 V at the regulated amplitude (sat12, sign-off run of 6ac82c6). L = 20u, not 10u, lifts V_D0 by about 25 mV so M1 keeps 100 mV at 12 MHz when hot} 690 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M3B l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -370 0 1 {name=l9 sig_type=std_logic lab=XG}
@@ -92,7 +92,6 @@ C {lab_pin.sym} -20 500 0 0 {name=l42 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 530 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {sleep clamp on XO, XG follows to VSS through M8} 90 470 0 0 0.2 0.2 {}
-T {EN is not used inside} -520 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CC model=cap_cmim w=15.9e-6 l=15.9e-6 m=14 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 1 {name=l45 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 0 -220 0 1 {name=l46 sig_type=std_logic lab=XC}
@@ -103,7 +102,7 @@ C {lab_pin.sym} 620 -220 0 1 {name=l47 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 580 -250 0 0 {name=l48 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 620 -280 0 1 {name=l49 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 620 -250 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {with M4B, holds XI at the drain DC with no DC current. A PMOS alone was subthreshold at ss_cold (XO 0.43 V at zero amplitude) and left XI 0.29 V below XO. The pair gives 2.6 uS at ff_hot against the 5 uS of G3 in the budget, and settles C1 within 20 us at ss_cold} 690 -280 0 0 0.2 0.2 {}
+T {with M4B, holds XI at the drain DC with no DC current. A PMOS alone was subthreshold at ss_cold (XO 0.43 V at zero amplitude) and left XI 0.29 V below XO. By square-law estimate the pair gives about 2.6 uS at ff_hot, against the 5 uS of G3 in the budget} 690 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -250 0 0 {name=M4B l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 -280 0 1 {name=l63 sig_type=std_logic lab=XO}

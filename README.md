@@ -28,7 +28,7 @@ through the kit's clock gate once the amplitude is good.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/xosc.toml`, called by .ci/run on a
-clean clone of commit 6ac82c6 on 2026-12-25, with an empty HOME and the shared lock beside
+clean clone of commit 54c9a0b on 2026-12-25, with an empty HOME and the shared lock beside
 it, on eight cores (`/usr/bin/time -v bash .ci/run`). The core and the regulator are
 simulated from their extracted layouts (capacitance only, fingers merged with their fringe
 kept), and the mirror bank, the extractor, the logic and the kit's cells from their
@@ -130,34 +130,34 @@ printed as trap_ppm.
 
 Read by doc/cpu_per_bench.py from the files of the same run, as the time from each deck
 to its last log, which is each run's CPU time while every run has a core of its own. The
-command benches are not in the table: the model bench took 11.4 CPU minutes over its five
-corners and 11.4 more in the rerun of its planted fault, and the pull, logic and flow
-benches take seconds each (their cpu_s figures and logs). time(1) gave 347 user and 2
-system minutes for the whole of .ci/run and 46.2 minutes of wall time on eight cores,
+command benches are not in the table: the model bench took 10.9 CPU minutes over its five
+corners and 11.1 more in the rerun of its planted fault, and the pull, logic and flow
+benches take seconds each (their cpu_s figures and logs). time(1) gave 331 user and 2
+system minutes for the whole of .ci/run and 44.2 minutes of wall time on eight cores,
 against the 200 CPU minutes that the plan allows: the budget is open in signoff/pending
 (doc/failures.md).
 
 | Bench | Runs | Minutes a run, longest | Minutes in all |
 |---|---|---|---|
-| clkext | 5 | 1.1 | 5.0 |
-| clock12 | 5 | 2.8 | 12.5 |
-| clock32 | 5 | 6.8 | 30.9 |
-| pins12 | 5 | 0.9 | 2.6 |
-| pins32 | 5 | 1.2 | 3.7 |
-| ready32 | 5 | 2.4 | 10.7 |
-| reg | 5 | 3.2 | 13.5 |
+| clkext | 5 | 1.1 | 4.8 |
+| clock12 | 5 | 2.8 | 12.7 |
+| clock32 | 5 | 6.1 | 28.5 |
+| pins12 | 5 | 0.8 | 2.4 |
+| pins32 | 5 | 1.1 | 3.4 |
+| ready32 | 5 | 2.3 | 10.3 |
+| reg | 5 | 3.0 | 12.7 |
 | regramp | 5 | 0.1 | 0.3 |
-| rn12 | 5 | 0.4 | 0.7 |
-| rn32 | 5 | 0.4 | 0.6 |
-| sat12 | 5 | 1.9 | 6.7 |
-| sat32 | 5 | 3.4 | 12.5 |
-| settle12 | 23 | 2.8 | 58.6 |
-| settle32 | 23 | 5.8 | 120.5 |
+| rn12 | 5 | 0.4 | 0.6 |
+| rn32 | 5 | 0.3 | 0.6 |
+| sat12 | 5 | 1.9 | 6.5 |
+| sat32 | 5 | 3.2 | 12.1 |
+| settle12 | 23 | 2.9 | 57.0 |
+| settle32 | 23 | 5.8 | 114.4 |
 | sleep | 2 | 0.1 | 0.1 |
-| start12 | 3 | 5.8 | 16.4 |
-| start32 | 3 | 7.4 | 21.5 |
-| wake32 | 1 | 8.3 | 8.3 |
-| all | 115 | | 325 |
+| start12 | 3 | 5.5 | 14.9 |
+| start32 | 3 | 7.3 | 20.8 |
+| wake32 | 1 | 7.9 | 7.9 |
+| all | 115 | | 310 |
 
 ## Layout
 
@@ -185,7 +185,7 @@ The pictures are made by `make pictures` (doc/layout_png.py) from the GDS of the
 
 | Block | Main devices and why |
 |---|---|
-| xosc_core | M1 sg13_lv_nmos 72/0.3 um in 24 fingers, 1.9 mS at 110 uA in ss_hot for 5 R_m at 32 MHz; its gate XG is coupled to the pin XI by CC (14 MIM units) in series with RS (rppd, 481 ohm at tt), which damps the package resonance; PMOS pseudo-resistors M3A, M3B 0.3/20 um from XO to XG and a replica diode M8 of M1 at I0/200 set the drain 0.4 to 0.7 V above the gate; a long transmission pair M4A, M4B holds XI at the drain DC, so the pins stay clear of the pad's diodes; C1, C2 as cap_cmim banks, C2 = 2 C1, the 12 MHz parts switched at their bottom plates, which sit at the pins' DC when open |
+| xosc_core | M1 sg13_lv_nmos 72/0.3 um in 24 fingers, 1.9 mS at 110 uA in ss_hot for 5 R_m at 32 MHz; its gate XG is coupled to the pin XI by CC (14 MIM units) in series with RS (rppd, 481 ohm at tt), which damps the package resonance; PMOS pseudo-resistors M3A, M3B 0.3/20 um from XO to XG and a replica diode M8 of M1 at I0/200 set the drain 0.4 to 0.8 V above the gate; a long transmission pair M4A, M4B holds XI at the drain DC, so the pins stay clear of the pad's diodes; C1, C2 as cap_cmim banks, C2 = 2 C1, the 12 MHz parts switched at their bottom plates, which sit at the pins' DC when open |
 | xosc_mirror | M2 in 2/2 um PMOS units, 52 at 12 MHz and 100 at 32 MHz, so I0/I0start is the same in both ranges; 8 + 8 units feed the extractor |
 | xosc_reg | Vittoz regulator (5.48): M6 24/1.5 um and M8 sixteen times wider in weak inversion, R6 32.1 kohm rppd, cascodes holding V_DS6 above 5 U_T, an MIM attenuator, a replica with its own start-up (SUR high once it runs), and AMPOK from the ratio of the loop current to the replica's |
 | xosc_clkext | AC-coupled inverter (0.25 pF, 254 kohm to a replica of its trip point), starved from ICLK on both sides, long-channel devices, then an inv_2-strength buffer; clk_raw is held low in sleep |
@@ -219,10 +219,10 @@ so that a weak core that regulates below the regulator's first step still gets i
 start-up time, and where AMPOK's threshold lies above the regulated amplitude the bench
 says that READY never rises and prints no READY figures.
 
-The sign-off run of 6ac82c6 (Results above) read start-up times of 0.45 to 0.72 ms
+The sign-off run of 54c9a0b (Results above) read start-up times of 0.45 to 0.72 ms
 (12 MHz) and 0.31 to 0.44 ms (32 MHz) over the five corners, the model 1.0 to 3.1 percent
 from the transistors, V1 at READY of 186.4 and 178.1 mV at ss_cold (the R19 shortfall, in
-both ranges), an estimated -136.6 and -139.5 dBc/Hz at 100 kHz at tt, and 11.4 CPU
+both ranges), an estimated -136.6 and -139.5 dBc/Hz at 100 kHz at tt, and 10.9 CPU
 minutes for the five corners. The model takes M1's gate swing as the share of V1 that
 passes RS and CC, which the core sweep reads at each bias. Where a slip leaves the
 regulated amplitude near 100 mV, as the planted fault below does, the regulator's and the
@@ -270,7 +270,7 @@ rebuilds and reruns against the row named below, which must then fail.
 
 With mirror_bank_long the 12 MHz range starts at a tenth of its current, and the model
 reads start-up times of 5.26 ms (ff_cold) to 20.26 ms (ss_hot) against 3 ms, so the row
-fails at every corner (faults check of the sign-off run of 6ac82c6). With
+fails at every corner (faults check of the sign-off run of 54c9a0b). With
 core_banks_grounded the load capacitance in the 32 MHz range reads 4.65 to 5.56 pF against
 3.5 pF at every corner. The other two were caught in the same runs.
 

@@ -399,6 +399,11 @@ and corner.
   (README table). The benches are those of the run of 8a51b38 with the model and pull
   benches and the fault added, so the budget stays in signoff/pending. Damping the
   amplitude loop, which sets the settle runs' length, is a change to the regulator.
+- Result with the pads in the benches and the redrawn core: the whole .ci/run on a clean
+  clone of commit 54c9a0b, run the same way, took 331 user and 2 system minutes and 44.2
+  minutes of wall time. The new pins12 and pins32 benches took 5.8 minutes, and the sat
+  benches at the default reltol 18.6 against 28.6 before. settle32 and settle12 still take
+  171 minutes, so the budget stays in signoff/pending.
 
 ## Layout: two PCell builds at once
 
