@@ -5,7 +5,8 @@ sleeps often. It drives an external crystal between XI and XO in a 12 MHz or a 3
 range, selected by the RANGE pin, and releases a clean clock on CLK once the amplitude is
 good. A Vittoz amplitude regulator starts the core at full bias, so the macro starts
 quickly, and cuts the bias as the oscillation builds, so it settles to a low regulated
-current. In sleep the whole macro draws tens of nanoamperes.
+current. In sleep the whole macro draws tens of nanoamperes at 27 C and about 190 nA at
+105 C on typical silicon, more on fast silicon.
 
 Every figure below names the run that made it and whether it comes from the model, from
 the schematic (the mirror bank, the extractor, the logic and the kit's cells) with the
@@ -120,6 +121,9 @@ near regulation. Both are open in signoff/pending.
 |---|---|---|---|---|
 | Sleep current, 12 MHz range (nA) | 14.2 | 191.0 | 100 at 27 C, 300 at 105 C | schematic, tt |
 | Sleep current, 32 MHz range (nA) | 10.1 | 185.7 | 100 at 27 C, 300 at 105 C | schematic, tt |
+
+The limits are the project's own and are judged on typical silicon. On fast silicon at
+105 C the sleep current fails the 300 nA limit.
 
 ## Curves
 
