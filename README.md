@@ -28,8 +28,9 @@ through the kit's clock gate once the amplitude is good.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/xosc.toml`, called by .ci/run on a
-clean clone of commit 54c9a0b on 2026-12-25, with an empty HOME and the shared lock beside
-it, on eight cores (`/usr/bin/time -v bash .ci/run`). The core and the regulator are
+clean clone of commit 1650e09 on 2026-12-26, with an empty HOME and the shared lock beside
+it, on eight cores (`/usr/bin/time -v bash .ci/run`); its table equals row for row that of
+the run of 54c9a0b, whose circuits and benches it shares. The core and the regulator are
 simulated from their extracted layouts (capacitance only, fingers merged with their fringe
 kept), and the mirror bank, the extractor, the logic and the kit's cells from their
 schematics, so signoff marks each row "on the schematic". Every bench loads the pins with
@@ -130,34 +131,34 @@ printed as trap_ppm.
 
 Read by doc/cpu_per_bench.py from the files of the same run, as the time from each deck
 to its last log, which is each run's CPU time while every run has a core of its own. The
-command benches are not in the table: the model bench took 10.9 CPU minutes over its five
-corners and 11.1 more in the rerun of its planted fault, and the pull, logic and flow
-benches take seconds each (their cpu_s figures and logs). time(1) gave 331 user and 2
-system minutes for the whole of .ci/run and 44.2 minutes of wall time on eight cores,
+command benches are not in the table: the model bench took 13.3 CPU minutes over its five
+corners and 10.8 more in the rerun of its planted fault, and the pull, logic and flow
+benches take seconds each (their cpu_s figures and logs). time(1) gave 434 user and 2
+system minutes for the whole of .ci/run and 57.7 minutes of wall time on eight cores,
 against the 200 CPU minutes that the plan allows: the budget is open in signoff/pending
 (doc/failures.md).
 
 | Bench | Runs | Minutes a run, longest | Minutes in all |
 |---|---|---|---|
-| clkext | 5 | 1.1 | 4.8 |
-| clock12 | 5 | 2.8 | 12.7 |
-| clock32 | 5 | 6.1 | 28.5 |
+| clkext | 5 | 1.7 | 7.2 |
+| clock12 | 5 | 3.6 | 17.2 |
+| clock32 | 5 | 8.0 | 37.9 |
 | pins12 | 5 | 0.8 | 2.4 |
-| pins32 | 5 | 1.1 | 3.4 |
-| ready32 | 5 | 2.3 | 10.3 |
-| reg | 5 | 3.0 | 12.7 |
+| pins32 | 5 | 1.5 | 4.3 |
+| ready32 | 5 | 3.3 | 14.8 |
+| reg | 5 | 3.4 | 13.8 |
 | regramp | 5 | 0.1 | 0.3 |
-| rn12 | 5 | 0.4 | 0.6 |
-| rn32 | 5 | 0.3 | 0.6 |
-| sat12 | 5 | 1.9 | 6.5 |
-| sat32 | 5 | 3.2 | 12.1 |
-| settle12 | 23 | 2.9 | 57.0 |
-| settle32 | 23 | 5.8 | 114.4 |
-| sleep | 2 | 0.1 | 0.1 |
-| start12 | 3 | 5.5 | 14.9 |
-| start32 | 3 | 7.3 | 20.8 |
-| wake32 | 1 | 7.9 | 7.9 |
-| all | 115 | | 310 |
+| rn12 | 5 | 0.6 | 1.1 |
+| rn32 | 5 | 0.6 | 1.1 |
+| sat12 | 5 | 2.6 | 9.4 |
+| sat32 | 5 | 3.7 | 14.6 |
+| settle12 | 23 | 3.9 | 76.7 |
+| settle32 | 23 | 8.6 | 153.7 |
+| sleep | 2 | 0.1 | 0.2 |
+| start12 | 3 | 7.1 | 19.6 |
+| start32 | 3 | 9.3 | 26.8 |
+| wake32 | 1 | 10.2 | 10.2 |
+| all | 115 | | 411 |
 
 ## Layout
 
@@ -219,10 +220,10 @@ so that a weak core that regulates below the regulator's first step still gets i
 start-up time, and where AMPOK's threshold lies above the regulated amplitude the bench
 says that READY never rises and prints no READY figures.
 
-The sign-off run of 54c9a0b (Results above) read start-up times of 0.45 to 0.72 ms
+The sign-off run of 1650e09 (Results above) read start-up times of 0.45 to 0.72 ms
 (12 MHz) and 0.31 to 0.44 ms (32 MHz) over the five corners, the model 1.0 to 3.1 percent
 from the transistors, V1 at READY of 186.4 and 178.1 mV at ss_cold (the R19 shortfall, in
-both ranges), an estimated -136.6 and -139.5 dBc/Hz at 100 kHz at tt, and 10.9 CPU
+both ranges), an estimated -136.6 and -139.5 dBc/Hz at 100 kHz at tt, and 13.3 CPU
 minutes for the five corners. The model takes M1's gate swing as the share of V1 that
 passes RS and CC, which the core sweep reads at each bias. Where a slip leaves the
 regulated amplitude near 100 mV, as the planted fault below does, the regulator's and the
@@ -270,7 +271,7 @@ rebuilds and reruns against the row named below, which must then fail.
 
 With mirror_bank_long the 12 MHz range starts at a tenth of its current, and the model
 reads start-up times of 5.26 ms (ff_cold) to 20.26 ms (ss_hot) against 3 ms, so the row
-fails at every corner (faults check of the sign-off run of 54c9a0b). With
+fails at every corner (faults check of the sign-off run of 1650e09). With
 core_banks_grounded the load capacitance in the 32 MHz range reads 4.65 to 5.56 pF against
 3.5 pF at every corner. The other two were caught in the same runs.
 

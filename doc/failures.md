@@ -404,6 +404,12 @@ and corner.
   minutes of wall time. The new pins12 and pins32 benches took 5.8 minutes, and the sat
   benches at the default reltol 18.6 against 28.6 before. settle32 and settle12 still take
   171 minutes, so the budget stays in signoff/pending.
+- The same circuits and benches again, on a clean clone of commit 1650e09 (a datasheet
+  text change after 54c9a0b), run the same way: 434 user and 2 system minutes and 57.7
+  minutes of wall time, with a spec table equal row for row. The benches took 411 minutes
+  against 310, 1.33 times as long in all and 1.0 to 2.0 times bench by bench (settle32
+  153.7 against 114.4, clock32 37.9 against 28.5), so the machine ran slower; the budget
+  stays in signoff/pending.
 
 ## Layout: two PCell builds at once
 
